@@ -1,0 +1,24 @@
+Weyquad 2LO leakage to RFIN, RF source idle
+
+.param frf = 2.44e9
+.param fif = 8e6
+.param flo = {(frf - fif) / 2}
+.param rf_emf = 0        $ the RF source is idle; only its 50 ohm remains
+.param lo_emf = 1.12
+.param t_settle = 0.15u
+.param t_start = 0.25u
+.param t_stop = 0.5u     $ whole periods of the LO and of 2LO
+.csparam flo = {flo}
+.csparam t_start = {t_start}
+.csparam t_save = {t_start - 1n}
+.csparam t_stop = {t_stop}
+
+.include receiver.spice
+
+.save v(rfin)
+
+.control
+tran 5p $&t_stop $&t_save 10p
+wrdata rfin.txt v(rfin)
+echo "flo $&flo start $&t_start stop $&t_stop" > rfin.meta
+.endc

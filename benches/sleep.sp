@@ -1,0 +1,47 @@
+Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the same edge
+
+.param period = 62.5n           $ 16 MHz
+.param cycles = 30              $ awake long enough for READY
+.param t_en = 0.1u
+.param t_off = {t_en + (cycles - 0.5) * period}   $ a falling CLK edge
+.param t_read = {t_off + 2u}
+
+.include ../cells/weyquad.spice
+
+* SUPPLIES AND REFERENCE
+* IREF keeps flowing from its own supply, so VDD alone is read.
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+iref ref iref 10u
+
+* RF AND LO IDLE
+rrf rfin 0 50
+rlop lop 0 50
+rlon lon 0 50
+
+* CONTROL
+* CLK stops with its last falling edge exactly when EN falls.
+vclk clksource 0 pulse(0 {vdd} {t_en} 1n 1n {period / 2 - 1n} {period} {cycles})
+rclk clksource clk 100
+ven ensource 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_off} {vdd} {t_off + 1n} 0)
+ren ensource en 100
+vrst rstsource 0 {vdd}
+rrst rstsource rst_n 100
+
+* IF LOADS
+rloadi ifip ifin 10k
+cloadi ifip ifin 2p
+rloadq ifqp ifqn 10k
+cloadq ifqp ifqn 2p
+
+xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en ready vdd 0 weyquad
+
+.save i(vdd) v(ready) v(en)
+
+.control
+tran 0.5n {t_read}
+meas tran ready_v find v(ready) at={t_off - 10n}
+meas tran idd avg i(vdd) from={t_read - 50n} to={t_read}
+let current_ua = -idd * 1e6
+print current_ua
+.endc

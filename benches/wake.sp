@@ -1,0 +1,146 @@
+Weyquad wake-up from power-down, LO static
+
+.param period = 62.5n           $ 16 MHz
+.param t_en = 2u                $ asleep before EN rises
+.param t_check = {t_en + 1.5u}
+.param t_end = {t_en + 12u}     $ ten coupling time constants after the check
+.csparam t_check = {t_check}
+.csparam t_end = {t_end}
+.csparam t_check_from = {t_check - period}
+.csparam t_end_from = {t_end - period}
+
+.include ../cells/rxcore.spice
+.include ../build/seq.spice
+
+* SUPPLIES AND REFERENCE
+* Each block's supply is read on its own pin of the core.
+vbias vddbias 0 {vdd}
+vlna vddlna 0 {vdd}
+vlo vddlo 0 {vdd}
+vmixi vddmixi 0 {vdd}
+vmixq vddmixq 0 {vdd}
+vifi vddifi 0 {vdd}
+vifq vddifq 0 {vdd}
+vdig vdddig 0 {vdd}
+vref ref 0 {vdd}
+iref ref iref 10u
+
+* RF AND LO IDLE
+rrf rfin 0 50
+rlop lop 0 50
+rlon lon 0 50
+
+* CONTROL
+vclk clksource 0 pulse(0 {vdd} {t_en} 1n 1n {period / 2 - 1n} {period})
+rclk clksource clk 100
+ven ensource 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
+ren ensource en 100
+vrst rstsource 0 {vdd}
+rrst rstsource rst_n 100
+
+* SEQUENCER TO CORE
+* The links are 1 ohm for the wake-up. For the enabled operating point they are
+* opened and the core's controls are tied to their final levels instead.
+xseq clk rst_n en seq_bias_en seq_rf_en seq_settle ready vdddig 0 seq
+rlink_bias seq_bias_en bias_en 1
+rlink_rf seq_rf_en rf_en 1
+rlink_settle seq_settle settle 1
+vhigh high 0 {vdd}
+rtie_bias bias_en high 1e12
+rtie_rf rf_en high 1e12
+rtie_settle settle 0 1e12
+
+xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
+
+* IF LOADS
+rloadi ifip ifin 10k
+cloadi ifip ifin 2p
+rloadq ifqp ifqn 10k
+cloadq ifqp ifqn 2p
+
+.save i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq)
+.save v(xcore.vb) v(xcore.vct) v(xcore.vlo) v(xcore.vcm)
+.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(ready) v(settle)
+
+.control
+tran 1n $&t_end
+
+* WAKE ERRORS
+* Each value is averaged over the clock period that ends at its instant, and the
+* value 1.5 us after EN is compared with the value at the end of the run.
+set blocks = ( bias lna lo mixi mixq ifi ifq )
+set nodes = ( vb vct vlo vcm )
+set outputs = ( ifip ifin ifqp ifqn )
+let bias_worst = 0
+let if_worst = 0
+foreach block $blocks
+  meas tran {$block}_check avg i(v{$block}) from=$&t_check_from to=$&t_check
+  meas tran {$block}_end avg i(v{$block}) from=$&t_end_from to=$&t_end
+  let wake_{$block}_pct = abs({$block}_check / {$block}_end - 1) * 100
+  print wake_{$block}_pct
+  if wake_{$block}_pct gt bias_worst
+    let bias_worst = wake_{$block}_pct
+  end
+end
+foreach node $nodes
+  meas tran {$node}_check avg v(xcore.{$node}) from=$&t_check_from to=$&t_check
+  meas tran {$node}_end avg v(xcore.{$node}) from=$&t_end_from to=$&t_end
+  let wake_{$node}_pct = abs({$node}_check / {$node}_end - 1) * 100
+  print wake_{$node}_pct
+  if wake_{$node}_pct gt bias_worst
+    let bias_worst = wake_{$node}_pct
+  end
+end
+foreach output $outputs
+  meas tran {$output}_check avg v({$output}) from=$&t_check_from to=$&t_check
+  meas tran {$output}_end avg v({$output}) from=$&t_end_from to=$&t_end
+  let wake_{$output}_mv = abs({$output}_check - {$output}_end) * 1e3
+  print wake_{$output}_mv
+  if wake_{$output}_mv gt if_worst
+    let if_worst = wake_{$output}_mv
+  end
+end
+let wake_ifi_diff_mv = abs(ifip_check - ifin_check - ifip_end + ifin_end) * 1e3
+let wake_ifq_diff_mv = abs(ifqp_check - ifqn_check - ifqp_end + ifqn_end) * 1e3
+print wake_ifi_diff_mv wake_ifq_diff_mv
+let if_worst = (wake_ifi_diff_mv gt if_worst) * wake_ifi_diff_mv + (wake_ifi_diff_mv le if_worst) * if_worst
+let if_worst = (wake_ifq_diff_mv gt if_worst) * wake_ifq_diff_mv + (wake_ifq_diff_mv le if_worst) * if_worst
+meas tran ready_check find v(ready) at=$&t_check
+print ready_check
+
+* ENABLED OPERATING POINT
+* A core that woke into another stable state would agree with itself at 1.5 us
+* and at the end, so the end is also compared with the operating point that the
+* receiver benches start from, on the same sample.
+alter rlink_bias = 1e12
+alter rlink_rf = 1e12
+alter rlink_settle = 1e12
+alter rtie_bias = 1
+alter rtie_rf = 1
+alter rtie_settle = 1
+op
+let bias_error_pct = tran1.bias_worst
+let if_error_mv = tran1.if_worst
+foreach block $blocks
+  let start_{$block}_pct = abs(i(v{$block}) / tran1.{$block}_end - 1) * 100
+  print start_{$block}_pct
+  if start_{$block}_pct gt bias_error_pct
+    let bias_error_pct = start_{$block}_pct
+  end
+end
+foreach node $nodes
+  let start_{$node}_pct = abs(v(xcore.{$node}) / tran1.{$node}_end - 1) * 100
+  print start_{$node}_pct
+  if start_{$node}_pct gt bias_error_pct
+    let bias_error_pct = start_{$node}_pct
+  end
+end
+foreach output $outputs
+  let start_{$output}_mv = abs(v({$output}) - tran1.{$output}_end) * 1e3
+  print start_{$output}_mv
+  if start_{$output}_mv gt if_error_mv
+    let if_error_mv = start_{$output}_mv
+  end
+end
+print bias_error_pct if_error_mv
+.endc

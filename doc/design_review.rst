@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it.
+They worked concrete cases by hand and reported only faults that they could show.
+The table keeps each finding, its severity, what was done about it and the run that
+covers it. Severity is *block* (the design cannot work as planned), *row* (a row of
+the specification is lost) or *margin* (a row passes with too little margin at some
+corner).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Three equal filter stages over omega RC 0.76 to 1.33 leave 4 to 5 degrees
+       between neighbouring phases. The figure that counts is the I-to-Q error,
+       and a model of the filter without loading misreads it.
+     - row
+     - The filter's share of the I-to-Q error is 2.5 degrees, with staggered poles
+       and every stage loaded by the next and the last by the buffers.
+     - ``ppf`` bench (I-to-Q error with the real buffers as load) at fast_hot
+       2.40 GHz and slow_hot 2.48 GHz; ``image_rejection`` at every corner.
+   * - R2
+     - EN falls and CLK stops on the same edge. A synchronous sequencer never sees
+       EN low, so the receiver stays on.
+     - block
+     - EN low and RST_N low clear every flop and output asynchronously. Only EN's
+       rise passes the two-flop synchroniser.
+     - ``sleep`` bench (awake, then EN and CLK stop together, current 2 us later) at
+       every corner. The sequencer's own bench is not built yet.
+   * - R3
+     - The MIM spread detunes a Q 15 tank by about 185 MHz at the band edges, for
+       3 to 6 dB of gain.
+     - row
+     - The primary is de-Q'd by res_high_po to a loaded Q near 4. The gain is
+       recovered in the budget.
+     - ``lna`` bench prints the gain at 2.40, 2.44 and 2.48 GHz at every corner;
+       ``conversion_gain`` at every corner and frequency.
+   * - R4
+     - PMOS current-source loads with a common-mode-only CMFB leave the differential
+       DC gain at gm times ro, so 1 % of mismatch rails the mixer outputs.
+     - block
+     - A res_high_po pair across the outputs senses the common mode and sets the
+       differential DC gain. The IF amplifier is voltage-mode.
+     - ``rx`` prints the mixer output DC, the smallest Vds of loads and switches;
+       ``image_rejection_mismatch`` runs rx on eight mismatch samples.
+   * - R5
+     - DC-coupled buffers put the switch gates at the inverter trip point, which
+       leaves the gm pair under 0.1 V at slow_cold, and the buffer gain halves.
+     - row
+     - Buffers are AC-coupled to the switch gates, whose DC is VLO from a switch
+       replica. Buffer current comes from IREF. The gm pair has no tail.
+     - ``rx`` prints the lowest switch-node voltage and the gate amplitude at every
+       corner; ``mixer`` bench prints the gm pair's Vds.
+   * - R6
+     - The LO read as 8 dBm in each leg sizes the LO path for twice the real drive.
+     - margin
+     - The port table gives 8 dBm available in total, two antiphase legs of 1.12 V
+       peak EMF, and the LO level table sets taps and gates.
+     - ``lolevel`` bench (filter and eight buffers in a transient) at every corner.
+       The LO sweep from 5 to 11 dBm is not built yet.
+   * - R7
+     - READY at 1.07 us, before the IF has settled.
+     - row
+     - SETTLE is released by 750 ns and READY rises at 24 cycles (1.5 us).
+     - ``wake_if`` at every corner, ``wake_if_mismatch`` on eight samples.
+   * - R8
+     - The wake bias figure missed the LNA gate bias, whose time constant leaves
+       about 20 % error at 1.5 us.
+     - row
+     - The bias figure is the worst of every block's supply current and VB, VCT, VLO
+       and VCM. SETTLE also bypasses the LNA's gate-bias resistor.
+     - ``wake_bias`` at every corner. The wake bench prints each block's error by
+       name.
+   * - R9
+     - Rf against the fixed load and gm over current shift by more than 2 dB at the
+       hot corners, so a 36 dB typical target lands near 30 dB.
+     - margin
+     - The budget is rebuilt at 38 dB typical and 32 dB worst, by stage.
+     - ``conversion_gain`` at every corner and frequency; the README gives each
+       margin.
+   * - R10
+     - A chain record shorter than one 2 MHz period, or started before the coupling
+       settles, leaks DC and drift into the IF bin.
+     - row
+     - The chain records one whole 2 MHz period after 0.35 us, and the measurement
+       fits offset and drift with the tone.
+     - ``tests/test_iq.py`` (2 MHz tone with 10 mV of DC and a drift, within
+       0.1 dB); ``function_typical``.
+   * - R11
+     - About 49 receiver-length transients at the plan's lengths overrun 30 minutes
+       on 8 cores.
+     - margin
+     - rx is 0.25 us of settling and 0.25 us of record. Faults are aimed at short
+       benches. Each bench's CPU time is recorded.
+     - A timed whole ``signoff run``; the times are in the README.
+   * - R12
+     - SETTLE leaves the mixer's output resistance in series with Cc, so the
+       settling time constant is near 1 us and a mismatch offset is still on the IF
+       outputs at 1.5 us.
+     - row
+     - The settling time constant, Cc times the mixer's output resistance, is held
+       at or under 100 ns.
+     - ``wake_if_mismatch``; the ``mixer`` bench prints the settling time constant.
+   * - R13
+     - With SETTLE closed the IF OTA runs at unity feedback and each mixer output
+       sees 2Cc through the bypass, which can take the loops under 45 degrees.
+     - margin
+     - The OTA is compensated for unity feedback and every CMFB loop is stable under
+       the SETTLE load.
+     - ``loops`` bench takes each margin with SETTLE open and closed and prints the
+       worse.
