@@ -5,6 +5,13 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 .param t_en = 0.1u
 .param t_off = {t_en + (cycles - 0.5) * period}   $ a falling CLK edge
 .param t_read = {t_off + 2u}
+.csparam t_read = {t_read}
+.csparam t_ready = {t_off - 10n}
+.csparam t_from = {t_read - 50n}
+
+* Gear integration: the trapezoidal rule rings on the sampled supply currents and
+* stalls on the nodes that float in power-down.
+.option method=gear
 
 .include ../cells/weyquad.spice
 
@@ -39,9 +46,9 @@ xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en ready vdd 0 weyquad
 .save i(vdd) v(ready) v(en)
 
 .control
-tran 0.5n {t_read}
-meas tran ready_v find v(ready) at={t_off - 10n}
-meas tran idd avg i(vdd) from={t_read - 50n} to={t_read}
+tran 0.5n $&t_read
+meas tran ready_v find v(ready) at=$&t_ready
+meas tran idd avg i(vdd) from=$&t_from to=$&t_read
 let current_ua = -idd * 1e6
-print current_ua
+print ready_v current_ua
 .endc

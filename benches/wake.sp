@@ -9,6 +9,10 @@ Weyquad wake-up from power-down, LO static
 .csparam t_check_from = {t_check - period}
 .csparam t_end_from = {t_end - period}
 
+* Gear integration: the trapezoidal rule rings on the sampled supply currents and
+* stalls on the nodes that float in power-down.
+.option method=gear
+
 .include ../cells/rxcore.spice
 .include ../build/seq.spice
 
@@ -63,55 +67,15 @@ cloadq ifqp ifqn 2p
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(ready) v(settle)
 
 .control
-tran 1n $&t_end
-
-* WAKE ERRORS
-* Each value is averaged over the clock period that ends at its instant, and the
-* value 1.5 us after EN is compared with the value at the end of the run.
 set blocks = ( bias lna lo mixi mixq ifi ifq )
 set nodes = ( vb vct vlo vcm )
 set outputs = ( ifip ifin ifqp ifqn )
-let bias_worst = 0
-let if_worst = 0
-foreach block $blocks
-  meas tran {$block}_check avg i(v{$block}) from=$&t_check_from to=$&t_check
-  meas tran {$block}_end avg i(v{$block}) from=$&t_end_from to=$&t_end
-  let wake_{$block}_pct = abs({$block}_check / {$block}_end - 1) * 100
-  print wake_{$block}_pct
-  if wake_{$block}_pct gt bias_worst
-    let bias_worst = wake_{$block}_pct
-  end
-end
-foreach node $nodes
-  meas tran {$node}_check avg v(xcore.{$node}) from=$&t_check_from to=$&t_check
-  meas tran {$node}_end avg v(xcore.{$node}) from=$&t_end_from to=$&t_end
-  let wake_{$node}_pct = abs({$node}_check / {$node}_end - 1) * 100
-  print wake_{$node}_pct
-  if wake_{$node}_pct gt bias_worst
-    let bias_worst = wake_{$node}_pct
-  end
-end
-foreach output $outputs
-  meas tran {$output}_check avg v({$output}) from=$&t_check_from to=$&t_check
-  meas tran {$output}_end avg v({$output}) from=$&t_end_from to=$&t_end
-  let wake_{$output}_mv = abs({$output}_check - {$output}_end) * 1e3
-  print wake_{$output}_mv
-  if wake_{$output}_mv gt if_worst
-    let if_worst = wake_{$output}_mv
-  end
-end
-let wake_ifi_diff_mv = abs(ifip_check - ifin_check - ifip_end + ifin_end) * 1e3
-let wake_ifq_diff_mv = abs(ifqp_check - ifqn_check - ifqp_end + ifqn_end) * 1e3
-print wake_ifi_diff_mv wake_ifq_diff_mv
-let if_worst = (wake_ifi_diff_mv gt if_worst) * wake_ifi_diff_mv + (wake_ifi_diff_mv le if_worst) * if_worst
-let if_worst = (wake_ifq_diff_mv gt if_worst) * wake_ifq_diff_mv + (wake_ifq_diff_mv le if_worst) * if_worst
-meas tran ready_check find v(ready) at=$&t_check
-print ready_check
 
 * ENABLED OPERATING POINT
-* A core that woke into another stable state would agree with itself at 1.5 us
-* and at the end, so the end is also compared with the operating point that the
-* receiver benches start from, on the same sample.
+* A core that wakes into another stable state agrees with itself at 1.5 us and at
+* the end, so the end is also compared with the operating point that the receiver
+* benches start from, on the same sample. It is taken first: ngspice carries
+* inductor state from a transient into a later operating point.
 alter rlink_bias = 1e12
 alter rlink_rf = 1e12
 alter rlink_settle = 1e12
@@ -119,28 +83,74 @@ alter rtie_bias = 1
 alter rtie_rf = 1
 alter rtie_settle = 1
 op
-let bias_error_pct = tran1.bias_worst
-let if_error_mv = tran1.if_worst
 foreach block $blocks
-  let start_{$block}_pct = abs(i(v{$block}) / tran1.{$block}_end - 1) * 100
-  print start_{$block}_pct
-  if start_{$block}_pct gt bias_error_pct
-    let bias_error_pct = start_{$block}_pct
+  let start_{$block} = i(v{$block})
+end
+foreach node $nodes
+  let start_{$node} = v(xcore.{$node})
+end
+foreach output $outputs
+  let start_{$output} = v({$output})
+end
+reset
+
+* WAKE-UP
+tran 1n $&t_end
+
+* Each value is averaged over the clock period that ends at its instant. The value
+* 1.5 us after EN is compared with the value at the end of the run, and the end
+* with the enabled operating point.
+let bias_error_pct = 0
+let if_error_mv = 0
+foreach block $blocks
+  meas tran {$block}_check avg i(v{$block}) from=$&t_check_from to=$&t_check
+  meas tran {$block}_end avg i(v{$block}) from=$&t_end_from to=$&t_end
+  let wake_{$block}_pct = abs({$block}_check / {$block}_end - 1) * 100
+  let start_{$block}_pct = abs(op1.start_{$block} / {$block}_end - 1) * 100
+  print wake_{$block}_pct start_{$block}_pct
+  foreach error wake start
+    let value = {$error}_{$block}_pct
+    if value gt bias_error_pct
+      let bias_error_pct = value
+    end
   end
 end
 foreach node $nodes
-  let start_{$node}_pct = abs(v(xcore.{$node}) / tran1.{$node}_end - 1) * 100
-  print start_{$node}_pct
-  if start_{$node}_pct gt bias_error_pct
-    let bias_error_pct = start_{$node}_pct
+  meas tran {$node}_check avg v(xcore.{$node}) from=$&t_check_from to=$&t_check
+  meas tran {$node}_end avg v(xcore.{$node}) from=$&t_end_from to=$&t_end
+  let wake_{$node}_pct = abs({$node}_check / {$node}_end - 1) * 100
+  let start_{$node}_pct = abs(op1.start_{$node} / {$node}_end - 1) * 100
+  print wake_{$node}_pct start_{$node}_pct
+  foreach error wake start
+    let value = {$error}_{$node}_pct
+    if value gt bias_error_pct
+      let bias_error_pct = value
+    end
   end
 end
 foreach output $outputs
-  let start_{$output}_mv = abs(v({$output}) - tran1.{$output}_end) * 1e3
-  print start_{$output}_mv
-  if start_{$output}_mv gt if_error_mv
-    let if_error_mv = start_{$output}_mv
+  meas tran {$output}_check avg v({$output}) from=$&t_check_from to=$&t_check
+  meas tran {$output}_end avg v({$output}) from=$&t_end_from to=$&t_end
+  let wake_{$output}_mv = abs({$output}_check - {$output}_end) * 1e3
+  let start_{$output}_mv = abs(op1.start_{$output} - {$output}_end) * 1e3
+  print wake_{$output}_mv start_{$output}_mv
+  foreach error wake start
+    let value = {$error}_{$output}_mv
+    if value gt if_error_mv
+      let if_error_mv = value
+    end
   end
 end
+let wake_ifi_diff_mv = abs(ifip_check - ifin_check - ifip_end + ifin_end) * 1e3
+let wake_ifq_diff_mv = abs(ifqp_check - ifqn_check - ifqp_end + ifqn_end) * 1e3
+print wake_ifi_diff_mv wake_ifq_diff_mv
+foreach pair ifi ifq
+  let value = wake_{$pair}_diff_mv
+  if value gt if_error_mv
+    let if_error_mv = value
+  end
+end
+meas tran ready_check find v(ready) at=$&t_check
+meas tran ready_end find v(ready) at=$&t_end
 print bias_error_pct if_error_mv
 .endc
