@@ -2,15 +2,15 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 
 .param period = 62.5n           $ 16 MHz
 .param cycles = 30              $ awake long enough for READY
-.param t_en = 0.1u
-.param t_off = {t_en + (cycles - 0.5) * period}   $ a falling CLK edge
-.param t_read = {t_off + 2u}
+.param t_off = 2u                       $ EN falls with a falling CLK edge
+.param t_en = {t_off - (cycles - 0.5) * period}
+.param t_read = 4u                      $ 2 us after EN falls
 .csparam t_read = {t_read}
 .csparam t_ready = {t_off - 10n}
 .csparam t_from = {t_read - 50n}
 
-* Gear integration: the trapezoidal rule rings on the sampled supply currents and
-* stalls on the nodes that float in power-down.
+* Gear integration: with the trapezoidal rule the solver stalls on the nodes that
+* float in power-down. Steps are held to 0.5 ns, or the flops can miss edges.
 .option method=gear
 
 .include ../cells/weyquad.spice
@@ -27,8 +27,11 @@ rlop lop 0 50
 rlon lon 0 50
 
 * CONTROL
-* CLK stops with its last falling edge exactly when EN falls.
-vclk clksource 0 pulse(0 {vdd} {t_en} 1n 1n {period / 2 - 1n} {period} {cycles})
+* CLK stops with its last falling edge exactly when EN falls. A second clock of
+* opposite sign, started one period later, cancels it edge for edge; a pulse with a
+* count of cycles instead makes ngspice fail its last time step.
+vclk clksource clkstop pulse(0 {vdd} {t_en} 1n 1n {period / 2 - 1n} {period})
+vclkstop clkstop 0 pulse(0 {-vdd} {t_en + cycles * period} 1n 1n {period / 2 - 1n} {period})
 rclk clksource clk 100
 ven ensource 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_off} {vdd} {t_off + 1n} 0)
 ren ensource en 100
@@ -46,7 +49,7 @@ xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en ready vdd 0 weyquad
 .save i(vdd) v(ready) v(en)
 
 .control
-tran 0.5n $&t_read
+tran 0.5n $&t_read 0 0.5n
 meas tran ready_v find v(ready) at=$&t_ready
 meas tran idd avg i(vdd) from=$&t_from to=$&t_read
 let current_ua = -idd * 1e6

@@ -9,10 +9,6 @@ Weyquad wake-up from power-down, LO static
 .csparam t_check_from = {t_check - period}
 .csparam t_end_from = {t_end - period}
 
-* Gear integration: the trapezoidal rule rings on the sampled supply currents and
-* stalls on the nodes that float in power-down.
-.option method=gear
-
 .include ../cells/rxcore.spice
 .include ../build/seq.spice
 
@@ -95,7 +91,9 @@ end
 reset
 
 * WAKE-UP
-tran 1n $&t_end
+* Steps are held to 0.5 ns while the clock runs; at 1 ns the sequencer's flops
+* missed edges on some mismatch samples.
+tran 1n $&t_end 0 0.5n
 
 * Each value is averaged over the clock period that ends at its instant. The value
 * 1.5 us after EN is compared with the value at the end of the run, and the end
