@@ -10,7 +10,7 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 .csparam t_from = {t_read - 50n}
 
 * Gear integration: with the trapezoidal rule the solver stalls on the nodes that
-* float in power-down. Steps are held to 0.5 ns, or the flops can miss edges.
+* float in power-down. Steps are held to 0.25 ns, or the flops can miss edges.
 .option method=gear
 
 .include ../cells/weyquad.spice
@@ -49,7 +49,7 @@ xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en ready vdd 0 weyquad
 .save i(vdd) v(ready) v(en)
 
 .control
-tran 0.5n $&t_read 0 0.5n
+tran 0.5n $&t_read 0 0.25n
 meas tran ready_v find v(ready) at=$&t_ready
 meas tran idd avg i(vdd) from=$&t_from to=$&t_read
 let current_ua = -idd * 1e6

@@ -91,9 +91,9 @@ end
 reset
 
 * WAKE-UP
-* Steps are held to 0.5 ns while the clock runs; at 1 ns the sequencer's flops
-* missed edges on some mismatch samples.
-tran 1n $&t_end 0 0.5n
+* Steps are held to 0.25 ns while the clock runs. At 1 ns and at 0.5 ns the
+* sequencer's flops missed edges on some mismatch samples.
+tran 1n $&t_end 0 0.25n
 
 * Each value is averaged over the clock period that ends at its instant. The value
 * 1.5 us after EN is compared with the value at the end of the run, and the end
