@@ -119,3 +119,73 @@ First review
        the SETTLE load.
      - ``loops`` bench takes each margin with SETTLE open and closed and prints the
        worse.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, by hand and with no simulation,
+found six more cases. Each was then checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The wake row compares the value at 1.5 us with the end of the same run, so a
+       receiver that wakes into another stable state (an IF OTA held off with its
+       outputs at VSS) agrees with itself and passes.
+     - block
+     - The wake bench also takes the enabled operating point that the receiver
+       benches start from, on the same sample, and compares the end of the run with
+       it (1 % and 10 mV, folded into both wake figures). The IF OTA has one stage
+       with fixed loads, so it has no internal node that can hold it off.
+     - ``wake_bias``, ``wake_if`` and ``wake_if_mismatch``; the bench prints each
+       block's ``start_`` figure by name.
+   * - S2
+     - The omega-RC range of 0.76 to 1.33 holds fast passives at 85 C only. At
+       -40 C and 2.40 GHz the same die reaches 0.71, where a filter designed to
+       0.76 loses several dB of image rejection.
+     - row
+     - The filter is designed over 0.71 to 1.37. A receiver run at ff, 1.98 V,
+       -40 C with low R and C at 2.40 GHz is a project row.
+     - ``filter_iq_error`` (LO for 2.40 and 2.48 GHz, every corner),
+       ``image_rejection_fast_cold`` and ``conversion_gain_fast_cold``.
+   * - S3
+     - No gain or image-rejection row is tied to the extracted filter, so a layout
+       that loads the Q taps more than the I taps passes on the schematic.
+     - row
+     - Not built yet. Once the filter is drawn, rx, chain and the model run its
+       extracted netlist at every corner and frequency, and the locked rows are
+       judged there.
+     - Pending item ``ppf_extracted_rows``.
+   * - S4
+     - The I/Q order is undefined and the measurement takes either sign, so a
+       receiver whose Q mixer sees the taps in the other order reads +29 dB while
+       an SoC forming I + jQ receives the image.
+     - row
+     - The port table states that IFI leads IFQ by 90 degrees for RF above twice
+       the LO. The measurement has that sign fixed, and a swapped pair reads
+       negative.
+     - ``tests/test_iq.py`` (reversed order reads negative); ``image_rejection``.
+   * - S5
+     - IF flatness from 1 to 10 MHz is never measured, so an IF amplifier whose
+       closed-loop pole falls to 12 MHz passes at 8 MHz with four times the allowed
+       variation.
+     - row
+     - An .ac bench of the IF amplifier, driven from the mixer's output impedance
+       into 10 kohm and 2 pF, prints the largest deviation from 1 to 10 MHz.
+     - ``if_flatness`` (at most 0.5 dB, every corner).
+   * - S6
+     - The fallback phase trim has no port, and a trim search could choose another
+       code for every corner and frequency.
+     - margin
+     - Not built, because the trim is added only if the image-rejection margin
+       falls under 1 dB, and the schematic keeps more than 20 dB. If it is added,
+       it comes with a TRIM[3:0] port, and its bench searches once per die at 27 C
+       and 2.44 GHz and holds that code over temperature, supply and band.
+     - ``image_rejection`` at every corner and frequency, and on mismatch.

@@ -1,17 +1,135 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. Figures
+are from schematic simulations.
 
-Sequencer gates counted wrongly in ngspice
-------------------------------------------
+LNA
+---
 
-- Symptom: the gate netlist of the sequencer raised rf_en at the eleventh clock
-  edge instead of the seventh. A counter flop changed state on a falling clock edge.
-- Cause: the clock came from an ideal pulse source with no impedance. The
-  simulator took large steps across the edge, so the master and slave latches of
-  the flop were open together for one step.
-- Fix: every clock and control input in the benches is driven through 100 ohm,
-  as the specification asks of bench sources. The gate netlist then counts as the
-  RTL does (rf_en on the seventh edge, settle from the eighth to the twelfth, READY
-  on the twenty-fourth).
+Match missed with the hand values
+  Ls and Lg from equations (4) and (5) of Syu, Meng and Wang, "A 2.4-GHz
+  Low-Flicker-Noise CMOS Sub-Harmonic Receiver", Section II-A, gave Re(Zin) of 30
+  to 38 ohm and S11 of -4 to -7 dB. The equations leave out capacitances of the real
+  input. Ls and Lg were trimmed in simulation to 50 ohm at 2.44 GHz (Ls 0.30 to
+  0.65 nH).
+
+Input device 15 % above its replica
+  An input device of 60 fingers of 4 um drew 3.45 mA from the 2.4 um replica at
+  30 uA, because the narrower replica finger has another threshold. The device is
+  now 100 fingers of exactly the replica's 2.4 um.
+
+Slow gate bias at wake-up
+  With a 5 pF DC block the LNA current needed 530 ns to settle within 1 %, and the
+  SETTLE bypass did little at slow_cold. VB delivers only the replica's 30 uA, and
+  the NMOS bypass has 0.77 V of gate drive against a 0.92 V threshold there. The
+  DC block is now 2 pF and the bypass 20 um wide.
+
+Tank centred low
+  Gain at 2.40 GHz stood 0.2 dB above 2.48 GHz, because the drain and load
+  capacitance was underestimated. The tank MIM went from 1.59 to 1.53 pF.
+
+Polyphase filter and LO buffers
+-------------------------------
+
+Inverter could not bias under its starving device
+  An inverter biased at its own trip point needs about 1.9 V at slow_cold, against
+  about 1.45 V left under the starving PMOS, which then falls into triode and lets
+  the trip point set the current. The PMOS gate is now AC-coupled from the NMOS gate
+  and DC-biased from IBUF.
+
+Open-loop buffer gain moved and flat-topped
+  The gain was 9.7, 12.6 and 14.7 dB at fast_hot, typical and slow_cold, and 0.2 V in
+  gave a flat-topped 0.64 V out, because gm over omega C follows temperature.
+  Capacitive feedback now sets 5.4 to 7.9 dB.
+
+Unequal split loads
+  Outputs of the split stage with 14 capacitor units against 10 on others gave an
+  I-to-Q error of 2.0 degrees at omega RC 0.71, because the last stage loads them
+  differently. Every output of the split stage now has the same units.
+
+Starving current short
+  The starving PMOS at 120 um gave 0.24 mA instead of 0.3 mA, because its Vsd is
+  0.25 V against the bias diode's 1.14 V. It is now 136 um.
+
+Taps too low
+  With 500 ohm in the first stage the taps were 0.19 V and the gates 0.39 V at
+  typical. The first stage is now 394 ohm.
+
+Crossing slope near its limit
+  At ss, 1.62 V, -40 C with low R and C the crossing slope ratio was 0.70, with a
+  drain swing of 0.52 V under a 1.44 V starved node. The output MIM went from 0.4 to
+  0.66 pF and the input MIM from 0.25 to 0.21 pF (ratio 0.76).
+
+Mixer, IF amplifier and bias
+----------------------------
+
+SETTLE switches off at mid-supply
+  At a 0.9 V common mode the NMOS and PMOS SETTLE switches were 45 to 80 kohm at
+  slow_cold, where neither threshold leaves drive on 1.62 V. VCM moved to 0.75 VDD,
+  where the PMOS halves conduct (about 300 ohm).
+
+Conversion collapsed to -7.8 dB
+  The 0.45 V LO lifts the switch node about 0.25 V, and the tail-less gm current
+  rises 18 to 37 % with the LO running. A bleed-only CMFB saturated, the outputs fell
+  to 0.56 V and the switches went into triode. The CMFB now has a fast path that
+  sinks from the outputs and a slow path that steers current out of the load diode.
+
+gm current 20 % low
+  The VCT replica diode sat at 0.75 V of Vds against the gm device's 0.45 V. The
+  replica now sits under a switch replica gated by VLO.
+
+Mixer CMFB margin 48 degrees
+  The slow path was too strong. The load bias node got 7.2 pF, the slow path less
+  gain, and the load diode a 1:10 ratio.
+
+Mixer outputs at 0 V for 0.5 us after enable
+  The load bias node slewed down from the rail with 31 uA into 20 pF. It is now held
+  at VSS in power-down with the diode opened, so it rises in about 0.1 us.
+
+Power-down current of 0.4 to 0.6 mA
+  A pull-down on the load bias node fought the diode, and a path from the outputs
+  through the sense pair stayed open because VCM floated high. The diode now has a
+  series switch, and VCM is pulled to VSS in power-down.
+
+Power-down leakage of 0.28 uA at fast_hot
+  Short-channel PMOS switches in the bias block and mixer leaked. They are now 0.5
+  to 1 um long (1.8 nA for bias, mixer and IF amplifier together).
+
+IF outputs 13 to 24 mV off at 1.5 us
+  Common-mode charge left on Cc relaxed through Rin and Rf with a time constant near
+  2 us. Cc is now shorted in power-down, and the OTA tail is 1 um long.
+
+Mismatch moved currents by up to 25 %
+  Weak-inversion mirrors of 1 um^2 gave a 25 % sink error in one sample. The
+  mirrors are now 2 um long and the VCT replica has two fingers.
+
+Receiver benches
+----------------
+
+Sequencer gates counted wrongly
+  The gate netlist raised rf_en at the eleventh clock edge instead of the seventh,
+  because a counter flop changed state on a falling edge. The clock came from an
+  ideal source with no impedance and the solver stepped across the edge. Clock and
+  controls are now driven through 100 ohm.
+
+Flops missed edges on some mismatch samples
+  With steps of up to 1 ns, and on one sample even 0.5 ns, the sequencer's counter
+  went back from 3 to 2, so rf_en toggled after READY and the wake row read hundreds
+  of mV. At 0.25 ns and 0.2 ns the same samples count correctly. The sleep and wake
+  runs now hold their steps to 0.25 ns.
+
+False mixer error in the enabled operating point
+  An operating point taken after the wake transient put 49 mV between the
+  transformer's secondary ends, and the mixer currents read 4 % off. ngspice carries
+  the coupled inductors' state from a transient into a later operating point. The
+  operating point is now taken first, and the circuit reset before the transient.
+
+Last time step failed in the sleep run
+  A clock pulse with a count of cycles made ngspice fail its last time step with a
+  step of 6e-22 s. The clock is now stopped by a second pulse of opposite sign,
+  started one period later, which cancels it edge for edge.
+
+Solver stalled in power-down
+  With the trapezoidal rule the sleep run stalled on nodes that float in
+  power-down. It runs on Gear integration.

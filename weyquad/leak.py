@@ -5,13 +5,11 @@ The deck writes rfin.txt (wrdata of the RFIN voltage: time, volts) and rfin.meta
 source resistance, so a tone of amplitude V delivers V^2 / (2 R) into it.
 """
 
-import argparse
 import math
-import pathlib
 import sys
 
 from . import iq
-from .post import read_meta
+from .post import report
 
 SOURCE_OHMS = 50.0
 
@@ -33,18 +31,7 @@ def figures(record, meta):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", help="the run folder holding rfin.txt and rfin.meta")
-    args = parser.parse_args(argv)
-    folder = pathlib.Path(args.folder)
-    try:
-        found = figures(folder / "rfin.txt", read_meta(folder / "rfin.meta", ("flo", "start", "stop")))
-    except iq.RecordError as error:
-        print(f"leak: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(argv, "leak", "rfin", ("flo", "start", "stop"), figures)
 
 
 if __name__ == "__main__":

@@ -53,22 +53,27 @@ def figures(record, meta):
     return found
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", help="the run folder holding if.txt and if.meta")
+def report(argv, name, stem, keys, compute):
+    """Command line of a post script: compute figures from FOLDER/stem.txt and .meta, print them."""
+    parser = argparse.ArgumentParser(prog=name)
+    parser.add_argument("folder", help=f"the run folder holding {stem}.txt and {stem}.meta")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
     try:
-        found = figures(folder / "if.txt", read_meta(folder / "if.meta"))
+        found = compute(folder / f"{stem}.txt", read_meta(folder / f"{stem}.meta", keys))
     except iq.RecordError as error:
-        print(f"post: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
+    for figure, value in found.items():
         if not math.isfinite(value):
-            print(f"post: {name} is {value}, which no record of a real receiver gives", file=sys.stderr)
+            print(f"{name}: {figure} is {value}, which no record of a real receiver gives", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.6g}")
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return report(argv, "post", "if", META_KEYS, figures)
 
 
 if __name__ == "__main__":
