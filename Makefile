@@ -29,10 +29,12 @@ build/ppf.spice: scripts/ppf_netlist.py
 
 build/seq.json: rtl/seq.sv
 	@mkdir -p build
-	yosys -q -l build/seq.yosys.log -p "read_liberty -lib $(LIBERTY); \
-	  read_slang rtl/seq.sv; synth -top seq -flatten; \
+	yosys -q -l build/seq.yosys.log -p "read_slang rtl/seq.sv; synth -top seq -flatten; \
+	  read_liberty -lib $(LIBERTY); \
 	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean -purge; \
+	  setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/CLK; \
+	  clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  insbuf -buf sky130_fd_sc_hd__buf_1 A X; splitnets -ports; opt_clean -purge; \
 	  tee -q -o build/seq.stat stat -liberty $(LIBERTY); write_json $@"

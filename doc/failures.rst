@@ -113,11 +113,14 @@ Sequencer gates counted wrongly
   ideal source with no impedance and the solver stepped across the edge. Clock and
   controls are now driven through 100 ohm.
 
-Flops missed edges on some mismatch samples
-  With steps of up to 1 ns, and on one sample even 0.5 ns, the sequencer's counter
-  went back from 3 to 2, so rf_en toggled after READY and the wake row read hundreds
-  of mV. At 0.25 ns and 0.2 ns the same samples count correctly. The sleep and wake
-  runs now hold their steps to 0.25 ns.
+Flops missed edges at some corners and samples
+  The sequencer's counter went back from 3 to 2, so rf_en toggled after READY and
+  the wake row read hundreds of mV. It happened on some mismatch samples at typical
+  and at fast_hot, with steps of 1, 0.5 or 0.25 ns, whenever the flops' clock pins
+  saw the 1 ns edge of the CLK pin itself. The same netlist counted correctly with
+  0.2 ns or 3 ns edges, so the solver, not the logic, was at fault. The synthesis
+  now puts a clock buffer (clkbuf_2) in front of the flops, as any clock tree would,
+  and the sleep and wake runs hold their steps to 0.25 ns.
 
 False mixer error in the enabled operating point
   An operating point taken after the wake transient put 49 mV between the
