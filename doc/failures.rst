@@ -83,6 +83,15 @@ Mixer CMFB margin 48 degrees
   The slow path was too strong. The load bias node got 7.2 pF, the slow path less
   gain, and the load diode a 1:10 ratio.
 
+Mixer collapsed at ff, 1.98 V, -40 C
+  The output common mode fell to 0.52 V with 0.02 V across the switches, so the
+  mixer gain fell to -4 dB and the receiver's to 20 dB. There the gm pair's output
+  conductance is highest, so its current rises about 50 % when the LO starts, and
+  the CMFB's slow path could not turn the injector below 9 uA, which held the loads
+  near 0.37 mA. The CMFB tail is now 80 uA with a 10 uA VBP source on its steering
+  node, the load diode 1:24 and the fixed sink 25 uA. The collapse point at that
+  crossing moved from 373 to 611 uA per side.
+
 Mixer outputs at 0 V for 0.5 us after enable
   The load bias node slewed down from the rail with 31 uA into 20 pF. It is now held
   at VSS in power-down with the diode opened, so it rises in about 0.1 us.
