@@ -113,6 +113,13 @@ Mismatch moved currents by up to 25 %
   Weak-inversion mirrors of 1 um^2 gave a 25 % sink error in one sample. The
   mirrors are now 2 um long and the VCT replica has two fingers.
 
+IF outputs 13 mV off at 1.5 us on mismatch samples
+  Three of eight mismatch samples read 11 to 13 mV at 1.5 us. With rf_en at the
+  seventh clock edge the mixer outputs were still 60 mV above their final level
+  when SETTLE opened, and the step relaxed through Cc, Rin and Rf for microseconds.
+  rf_en now rises at the fourth edge (250 ns after EN), which gives the mixer
+  500 ns before SETTLE opens; the worst sample reads 1.3 mV.
+
 Receiver benches
 ----------------
 

@@ -1,6 +1,6 @@
 // Wake-up sequencer of the Weyquad receiver: bias first, then the RF blocks, then a short settle pulse.
 module seq #(
-  parameter int RF_AT      = 7,   // clock edges after EN rises
+  parameter int RF_AT      = 4,   // clock edges after EN rises
   parameter int SETTLE_ON  = 8,
   parameter int SETTLE_OFF = 12,
   parameter int READY_AT   = 24
