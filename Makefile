@@ -1,10 +1,13 @@
 PYTHON    ?= python3
-PDK_ROOT  ?= /opt/pdk
 SIGNOFF   ?= signoff
 CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY   := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELLS)/spice/sky130_fd_sc_hd.spice
 CONFIGS   := $(wildcard signoff/*.toml)
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
 
 # Yosys's abc can hang where TMPDIR is long.
 export TMPDIR := /tmp

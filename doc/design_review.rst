@@ -189,3 +189,84 @@ found six more cases. Each was then checked with the shortest run that shows it.
        it comes with a TRIM[3:0] port, and its bench searches once per die at 27 C
        and 2.44 GHz and holds that code over temperature, supply and band.
      - ``image_rejection`` at every corner and frequency, and on mismatch.
+
+Third review: layout, model, logic and faults
+---------------------------------------------
+
+One reader who had no part in the plan took its sections on the layout, the model, the
+sequencer and the planted faults. Where a part is not built yet, the row names the
+part that will carry it and its item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The mixer's gain taken into the IF amplifier's input, times the IF gain taken
+       from the mixer's Thevenin source, counts the divider between the mixer's
+       output resistance and Rin twice, so the model reads up to 0.9 dB low.
+     - row
+     - The gain is split once, at the mixer's output node. The mixer's figure
+       includes the IF input as its load and the IF figure starts at that node.
+     - Not built yet (pending ``model``): ``model_agreement`` at every corner, and a
+       model test on a two-resistor divider with a known answer.
+   * - L2
+     - The measured schematic mismatch already takes about 1.7 degrees of I-to-Q
+       error, so a drawn filter at a 2.5-degree share in the same sign loses the
+       30 dB stretch row and leaves 0.7 dB on the 28 dB row.
+     - row, stretch
+     - The drawn filter's share is 1.2 degrees. A trim, if it is ever needed, takes
+       its code from one measured run and holds it.
+     - Not built yet (pending ``ppf_analog``): the drawn filter's I-to-Q row at
+       1.2 degrees. ``image_rejection_mismatch`` reads 36.4 dB on the schematic
+       today.
+   * - L3
+     - An operating point of the whole macro with the flops in it leaves their latches
+       wherever Newton lands, so the wake reference can show the LNA off.
+     - block
+     - The reference is taken in the same deck and sample with the sequencer's
+       outputs disconnected and the core's controls tied to their awake levels.
+     - ``wake_bias``, ``wake_if`` and ``wake_if_mismatch``. A tt run with rf_en
+       tied low in the reference read 100 % and 496 mV, kept in the design failure
+       notes under the receiver benches.
+   * - L4
+     - One output wire routed the long way moves the I-to-Q error by under 2 degrees
+       and keeps the connectivity, so neither LVS nor the filter's row can catch it
+       as a planted fault.
+     - block
+     - The layout fault is a unit joined to the wrong node, or a whole class of
+       outputs detoured.
+     - Not built yet (pending ``fault_layout``).
+   * - L5
+     - Extraction is capacitance only, so a long thin wire on the split nodes shows
+       its capacitance and hides its resistance, under half of the error it makes.
+     - margin
+     - All eight split nodes are one wire class, and each node's wire resistance stays
+       under 1 % of its section's resistance, printed by the layout script.
+     - Not built yet (pending ``ppf_layout``).
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The leakage row runs without mismatch, where the shared switch nodes cancel
+       2LO best (-140 dBm and below), while eight mismatch samples read about 12 dB
+       higher. The schematic has no substrate path at all.
+     - margin, stretch
+     - The leakage figure is also taken on the mismatch samples as a stretch row, and
+       the datasheet says that substrate coupling is not modelled.
+     - Not built yet (pending ``leak_mismatch``).

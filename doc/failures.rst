@@ -152,3 +152,12 @@ Last time step failed in the sleep run
 Solver stalled in power-down
   With the trapezoidal rule the sleep run stalled on nodes that float in
   power-down. It runs on Gear integration.
+
+Wake reference with a control at the wrong level
+  To show that the wake bench's reference catches a receiver in another state, the
+  tt deck was run once outside CI with rf_en tied to VSS in the enabled operating
+  point instead of VDD. The LNA and LO buffer currents then differed from the end of
+  the wake-up by 100 %, the IF outputs by 496 mV, and the bench printed
+  bias_error_pct = 100 and if_error_mv = 496 against limits of 1 % and 10 mV. The
+  bench as committed ties every control to its awake level and reads 0.09 % and
+  0.16 mV at tt.

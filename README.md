@@ -17,7 +17,61 @@ LOP, LON --[ppf: 3-stage octet RC]--PH0..PH7--[8 x lobuf, AC-coupled to VLO]--+-
 IREF --[bias]--> VB, VCT, VLO, VCM, IBUF, VBP       CLK, RST_N, EN --[seq]--> bias_en, rf_en, settle, READY
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from `signoff run signoff/weyquad.toml` on the schematic, with
+junction areas and estimated wire and MIM bottom-plate loads. No block is drawn yet, so
+no figure is extracted, and the model does not exist yet. Typical is tt, 1.8 V, 27 C.
+The worst value is over the four locked corners (tt, slow_cold, slow_hot, fast_hot) and,
+where the row has them, the three RF frequencies or the LO for 2.40 and 2.48 GHz.
+
+| row | limit | typical | worst, where | bench | view |
+|---|---|---|---|---|---|
+| conversion gain, 8 MHz test IF | at least 30 dB | 39.9 dB at 2.44 GHz | 35.9 dB, fast_hot 2.40 GHz | `rx` | schematic |
+| image rejection | at least 28 dB | 61.2 dB at 2.44 GHz | 49.1 dB, slow_hot 2.48 GHz | `rx` | schematic |
+| image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 36.4 dB, sample 2 | `rx`, tt, 2.44 GHz | schematic |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -24.4 dB | -16.2 dB, fast_hot | `lna` | schematic |
+| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.35 dB, slow_hot | `lna` | schematic, .noise estimate |
+| active power | at most 20 mW | 14.7 mW | | `chain` | schematic |
+| power-down current | at most 2 uA | 0.16 uA | 0.20 uA, fast_hot | `sleep` | schematic |
+| bias error 1.5 us after EN | at most 1 % | 0.09 % | 0.39 %, slow_hot | `wake` | schematic |
+| IF DC error 1.5 us after EN | at most 10 mV | 0.16 mV | 0.48 mV, slow_hot | `wake` | schematic |
+| IF DC error, 8 mismatch samples | at most 10 mV | | 0.93 mV, sample 4 | `wake`, tt | schematic |
+| 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.9 dB | 35.9 dB, fast_hot | `chain` | schematic |
+| IF amplifier phase margin | at least 45 deg | 81.8 deg | 79.4 deg, slow_cold | `loops` | schematic |
+| worst CMFB phase margin | at least 45 deg | 73.2 deg | 62.8 deg, slow_cold | `loops` | schematic |
+| 2LO leakage at RFIN (stretch) | at most -70 dBm | -145.6 dBm | -140.1 dBm, fast_hot | `leak` | schematic, no mismatch, no substrate path |
+| model against transistors | at most 1 dB | not built | | `model` | |
+| wake-up to 1 dB of final gain (stretch) | at most 2 us | not built | | `model` | |
+| sequencer bench, reset test, routing, slack | 0, 0, 0, at least 0 ns | not built | | `seq_bench`, `seq_reset`, `seq_flow` | |
+
+The project adds rows for figures of the plan that the locked rows do not reach.
+
+| project row | limit | typical | worst, where | bench | view |
+|---|---|---|---|---|---|
+| filter I-to-Q error, loaded by the buffers | within 2.5 deg | -0.10 deg (LO 1.196 GHz) | -0.43 deg, slow_hot 1.236 GHz | `ppf` | schematic |
+| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 41.1 dB at 2.40 GHz | `rx` | schematic |
+| image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 53.0 dB at 2.40 GHz | `rx` | schematic |
+| smallest switch-gate LO amplitude | at least 0.35 V | 0.44 V | 0.41 V, fast_hot | `lolevel` | schematic |
+| gate slope at the 45-degree crossings | at least 0.7 of linear | 0.88 | 0.83, slow_cold | `lolevel` | schematic |
+| IF flatness, 1 to 10 MHz | at most 0.5 dB | 0.16 dB | 0.25 dB, fast_hot | `ifamp` | schematic |
+| settling time constant with SETTLE closed | at most 100 ns | 41 ns | 53 ns, slow_hot | `mixer` | schematic |
+| smallest gm pair Vds, LO static | at least 0.2 V | 0.45 V | 0.43 V, fast_hot | `mixer` | schematic |
+
+Against the plan's budget at typical, from the same run:
+
+| figure | plan | measured | bench |
+|---|---|---|---|
+| LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.5 dB | `lna` |
+| mixer, secondary to its output loaded by the IF amplifier | 14 dB | 15.0 dB | `mixer` |
+| IF amplifier, into 10 kohm and 2 pF, 8 MHz | 6 dB | 6.5 dB | `ifamp` |
+| whole receiver, 2.44 GHz to 8 MHz | 38 dB | 39.9 dB | `rx` |
+| image rejection at 2.44 GHz | 29 dB with the whole I/Q budget used | 61.2 dB (no mismatch) | `rx` |
+| active power | 16 mW | 14.7 mW | `chain` |
+
+Image rejection without mismatch says little about silicon, because the schematic's
+filter has only estimated wiring. The mismatch samples (36.4 dB worst) and the drawn
+filter will set the real figure.
 
 ## Ports
 
@@ -62,8 +116,9 @@ loops bench breaks their loops for Tian's method. They carry no signal function.
 
 ## Set-up and tests
 
-The project needs ngspice, Yosys (with read_slang), the sky130A kit under `PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool, on the path.
+The project needs ngspice, Yosys (with read_slang), the sky130A kit in the folder that
+the environment's `PDK_ROOT` names, Python 3 with NumPy and pytest, and `signoff`, the
+project's sign-off tool, on the path. `make` stops at once where `PDK_ROOT` is unset.
 On a fresh machine two commands do all set-up and checking:
 
 ```
@@ -75,4 +130,26 @@ make test     # builds everything, runs the unit tests and signoff run on each c
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While the rows in
 `signoff/pending` stay open, the verdict is SIGNOFF OPEN.
 
-RUN_TIMES
+## Run times
+
+CPU time of one run of each bench at typical, each deck run alone by ngspice on one
+thread on this 8-core machine, after the `signoff run` below. The plan allows one `rx`
+run 4 CPU minutes.
+
+| bench | runs in a whole sign-off | CPU time of one run |
+|---|---|---|
+| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 72 to 76 s (66 s for a mismatch sample) |
+| `chain` | 4 | 118 s |
+| `leak` | 4 | 76 s |
+| `sleep` | 4 | 76 s |
+| `wake` | 12 (4 corners, 8 mismatch samples) | 197 s (194 s for a mismatch sample) |
+| `mixer` | 4 | 53 s |
+| `lolevel` | 4 | 1.7 s |
+| `loops` | 4 | 0.9 s |
+| `ifamp` | 4 | 0.6 s |
+| `ppf` | 8 | 0.5 s |
+| `lna` | 4 | 0.4 s |
+
+The whole `signoff run signoff/weyquad.toml` took 11 minutes 49 seconds of wall time
+and 92 CPU minutes on 8 cores, against the plan's 30 minutes. `wake` takes the largest
+share, because its flops need steps of 0.25 ns for 14 us.
