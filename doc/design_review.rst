@@ -185,10 +185,13 @@ found six more cases. Each was then checked with the shortest run that shows it.
        code for every corner and frequency.
      - margin
      - Not built, because the trim is added only if the image-rejection margin
-       falls under 1 dB, and the schematic keeps more than 20 dB. If it is added,
+       falls under 1 dB. The schematic keeps 21 dB at its worst corner and 8.4 dB
+       on its worst mismatch sample (``signoff run``). If it is added,
        it comes with a TRIM[3:0] port, and its bench searches once per die at 27 C
        and 2.44 GHz and holds that code over temperature, supply and band.
-     - ``image_rejection`` at every corner and frequency, and on mismatch.
+     - ``image_rejection`` at every corner and frequency, and on mismatch. The
+       decision stays open in ``signoff/pending`` (``phase_trim``) until the drawn
+       filter has run.
 
 Third review: layout, model, logic and faults
 ---------------------------------------------
