@@ -118,7 +118,8 @@ IF outputs 13 mV off at 1.5 us on mismatch samples
   seventh clock edge the mixer outputs were still 60 mV above their final level
   when SETTLE opened, and the step relaxed through Cc, Rin and Rf for microseconds.
   rf_en now rises at the fourth edge (250 ns after EN), which gives the mixer
-  500 ns before SETTLE opens; the worst sample reads 1.3 mV.
+  500 ns before SETTLE opens. The worst of the eight samples read 0.93 mV in the
+  whole ``signoff run``.
 
 Receiver benches
 ----------------
