@@ -1,4 +1,6 @@
 PYTHON    ?= python3
+# The layout script needs the klayout module: the tools' own Python has it.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 SIGNOFF   ?= signoff
 CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY   := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -9,10 +11,32 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
 
+# SWEEPS
+SWEEPS           ?= $(PYTHON) -m weyquad.sweeps --signoff $(SIGNOFF) -j $(SWEEP_JOBS)
+SWEEP_JOBS       ?= 3
+CROSSINGS        ?= slow_cold_rc_typ fast_1v62_hot_rc_typ fast_cold_rc_low slow_cold_rc_low \
+                    slow_hot_rc_low fast_cold_rc_high fast_hot_rc_high
+CROSSING_BLOCKS  ?= lna lolevel mixer ifamp loops
+CROSSING_RX      ?= rx
+CROSSING_FRF     ?= 2.40e9,2.48e9
+CROSSING_FILTER  ?= ppf
+LO_DBM           ?= 5 6 7 8 9 10 11
+# slow_hot: the slow corner with the smaller switch-gate LO amplitude and the lower gain.
+LO_CORNERS       ?= tt slow_hot
+LO_FRF           ?= 2.44e9
+MISMATCH_SAMPLES ?= 50
+# slow_hot: the least image-rejection margin of the locked corners.
+MISMATCH_CORNER  ?= slow_hot
+MISMATCH_SEED    ?= 0
+MISMATCH_FRF     ?= 2.44e9
+
+# A layout whose wires break the 1 % resistance rule must not stay behind as built.
+.DELETE_ON_ERROR:
+
 # Yosys's abc can hang where TMPDIR is long.
 export TMPDIR := /tmp
 
-.PHONY: all rx build seq units signoff test clean
+.PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch
 
 all: rx
 
@@ -21,14 +45,21 @@ rx: build
 	$(SIGNOFF) sim signoff/weyquad.toml rx --corner tt
 
 # SEQUENCER GATES
-build: seq build/ppf.spice
+build: seq layout
 
 seq: build/seq.spice
 
-# The committed filter netlist must equal this one (signoff's rebuilt check).
-build/ppf.spice: scripts/ppf_netlist.py
-	@mkdir -p build
-	$(PYTHON) $< $@
+# FILTER LAYOUT
+layout: build/gds/ppf.gds
+
+build/gds/ppf.gds: layout/ppf.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/ppf.py $@
+
+# The committed picture of the array, for the README and the datasheet.
+layout-png: layout/ppf.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/ppf.py build/gds/ppf.gds --png doc/ppf_layout.png
 
 build/seq.json: rtl/seq.sv
 	@mkdir -p build
@@ -58,6 +89,19 @@ signoff: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: build units signoff
+
+# SWEEPS OUTSIDE SIGN-OFF
+crossings:
+	$(SWEEPS) --out build/sweeps/crossings --doc doc/crossings.rst crossings --corners $(CROSSINGS) \
+	  --blocks $(CROSSING_BLOCKS) --receiver $(CROSSING_RX) --frf $(CROSSING_FRF) --filter $(CROSSING_FILTER)
+
+lo-sweep:
+	$(SWEEPS) --out build/sweeps/lo_sweep --doc doc/lo_sweep.rst lo-sweep --corners $(LO_CORNERS) \
+	  --dbm $(LO_DBM) --frf $(LO_FRF)
+
+mismatch:
+	$(SWEEPS) --out build/sweeps/mismatch --doc doc/mismatch.rst mismatch --corners tt $(MISMATCH_CORNER) \
+	  --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) --frf $(MISMATCH_FRF)
 
 clean:
 	rm -rf build
