@@ -27,8 +27,9 @@ First review
      - row
      - The filter's share of the I-to-Q error is 2.5 degrees, with staggered poles
        and every stage loaded by the next and the last by the buffers.
-     - ``ppf`` bench (I-to-Q error with the real buffers as load) at fast_hot
-       2.40 GHz and slow_hot 2.48 GHz; ``image_rejection`` at every corner.
+     - ``filter_iq_error`` in the drawn filter's own configuration (I-to-Q error of
+       the extracted filter with the real buffers as load, within 1.2 degrees, LO for
+       2.40 and 2.48 GHz, every corner); ``image_rejection`` at every corner.
    * - R2
      - EN falls and CLK stops on the same edge. A synchronous sequencer never sees
        EN low, so the receiver stays on.
@@ -66,8 +67,9 @@ First review
      - margin
      - The port table gives 8 dBm available in total, two antiphase legs of 1.12 V
        peak EMF, and the LO level table sets taps and gates.
-     - ``lolevel`` bench (filter and eight buffers in a transient) at every corner.
-       The LO sweep from 5 to 11 dBm is not built yet.
+     - ``lolevel`` bench (filter and eight buffers in a transient) at every corner;
+       ``make lo-sweep`` (rx at tt and slow_hot from 5 to 11 dBm, recorded in the LO
+       sweep note).
    * - R7
      - READY at 1.07 us, before the IF has settled.
      - row
@@ -159,10 +161,11 @@ found six more cases. Each was then checked with the shortest run that shows it.
      - No gain or image-rejection row is tied to the extracted filter, so a layout
        that loads the Q taps more than the I taps passes on the schematic.
      - row
-     - Not built yet. Once the filter is drawn, rx, chain and the model run its
-       extracted netlist at every corner and frequency, and the locked rows are
-       judged there.
-     - Pending item ``ppf_extracted_rows``.
+     - The filter is drawn. rx, chain, leak, lolevel and the receiver's wake and
+       sleep benches simulate its extracted netlist (capacitance only) at every corner
+       and frequency, and the locked rows are judged there.
+     - ``conversion_gain``, ``image_rejection`` and ``image_rejection_mismatch`` on
+       the extracted filter; ``lo_gate_amplitude`` on the extracted filter.
    * - S4
      - The I/Q order is undefined and the measurement takes either sign, so a
        receiver whose Q mixer sees the taps in the other order reads +29 dB while
@@ -185,13 +188,14 @@ found six more cases. Each was then checked with the shortest run that shows it.
        code for every corner and frequency.
      - margin
      - Not built, because the trim is added only if the image-rejection margin
-       falls under 1 dB. The schematic keeps 21 dB at its worst corner and 8.4 dB
-       on its worst mismatch sample (``signoff run``). If it is added,
-       it comes with a TRIM[3:0] port, and its bench searches once per die at 27 C
-       and 2.44 GHz and holds that code over temperature, supply and band.
-     - ``image_rejection`` at every corner and frequency, and on mismatch. The
-       decision stays open in ``signoff/pending`` (``phase_trim``) until the drawn
-       filter has run.
+       falls under 1 dB. On the extracted filter the least margin found is 2.6 dB
+       (30.57 dB, slow_hot, sample 26 of ``make mismatch``); the crossings keep at
+       least 42.7 dB without mismatch. If it is ever added, it comes with a TRIM[3:0]
+       port, and its bench searches once per die at 27 C and 2.44 GHz and holds that
+       code over temperature, supply and band.
+     - ``image_rejection`` at every corner and frequency, and on mismatch, on the
+       extracted filter; ``make mismatch`` (50 samples at tt and slow_hot) and
+       ``make crossings``, recorded in their notes.
 
 Third review: layout, model, logic and faults
 ---------------------------------------------
@@ -225,9 +229,9 @@ part that will carry it and its item in ``signoff/pending``.
      - row, stretch
      - The drawn filter's share is 1.2 degrees. A trim, if it is ever needed, takes
        its code from one measured run and holds it.
-     - Not built yet (pending ``ppf_analog``): the drawn filter's I-to-Q row at
-       1.2 degrees. ``image_rejection_mismatch`` reads 36.4 dB on the schematic
-       today.
+     - ``filter_iq_error`` at 1.2 degrees on the extracted filter at every corner;
+       ``image_rejection_mismatch`` and its stretch row on the extracted filter;
+       ``make mismatch`` (50 samples, recorded in the mismatch note).
    * - L3
      - An operating point of the whole macro with the flops in it leaves their latches
        wherever Newton lands, so the wake reference can show the LNA off.
@@ -242,16 +246,19 @@ part that will carry it and its item in ``signoff/pending``.
        and keeps the connectivity, so neither LVS nor the filter's row can catch it
        as a planted fault.
      - block
-     - The layout fault is a unit joined to the wrong node, or a whole class of
-       outputs detoured.
-     - Not built yet (pending ``fault_layout``).
+     - The layout fault is a unit joined to the wrong node: the fourth resistor of
+       every even split output drawn to its quad node instead of VSS.
+     - ``fault_layout`` in the drawn filter's configuration, caught by LVS (24
+       resistor groups in the layout against 28 in the schematic).
    * - L5
      - Extraction is capacitance only, so a long thin wire on the split nodes shows
        its capacitance and hides its resistance, under half of the error it makes.
      - margin
      - All eight split nodes are one wire class, and each node's wire resistance stays
        under 1 % of its section's resistance, printed by the layout script.
-     - Not built yet (pending ``ppf_layout``).
+     - The layout script prints the largest ratio from its own geometry and fails
+       above 1 % (0.94 % on quad3 as drawn). ``filter_iq_error`` on the extracted
+       filter.
 
 Review of the first landing
 ---------------------------
@@ -272,4 +279,5 @@ Review of the first landing
      - margin, stretch
      - The leakage figure is also taken on the mismatch samples as a stretch row, and
        the datasheet says that substrate coupling is not modelled.
-     - Not built yet (pending ``leak_mismatch``).
+     - ``lo2_leakage_mismatch`` (stretch, eight samples at tt). The README and the
+       datasheet state that no substrate path is modelled.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures
-are from schematic simulations.
+are from schematic simulations, except in the section on the filter's layout, whose
+figures come from its extracted netlist (capacitance only).
 
 LNA
 ---
@@ -60,6 +61,86 @@ Crossing slope near its limit
   At ss, 1.62 V, -40 C with low R and C the crossing slope ratio was 0.70, with a
   drain swing of 0.52 V under a 1.44 V starved node. The output MIM went from 0.4 to
   0.66 pF and the input MIM from 0.25 to 0.21 pF (ratio 0.76).
+
+Filter layout and extraction
+----------------------------
+
+Vias refused at the edges of wide wires
+  Cuts that filled the whole width of a riser or a shield left no met3 or met4
+  around the outermost cuts, and centring put vias on odd nanometres. Both DRC decks
+  refused them. The cut areas are now inset by 100 nm and snapped to a 5 nm grid.
+
+via3 not enclosed by met4
+  The riser shields ended inside the outermost channel shields. They now run over
+  every channel.
+
+Adjacent phases paired in a MIM column
+  The first extraction read -3.4 degrees of I-to-Q error at tt. Each MIM column
+  held two neighbouring phases (2m and 2m+1) and both halves repeated the order, so
+  PH0 to PH1, PH2 to PH3 and so on coupled 12 to 13 fF, against 2 to 4 fF for the
+  other pairs. A column now holds a phase and its opposite (k and k+4), pairs go out
+  from the centre in cyclic order and the upper half starts one phase later. That
+  gave -0.17 degrees at tt.
+
+Uneven wiring on the split and quad nodes
+  The lone units of odd counts in the upper half took the same level as their lower
+  twins, which spread the quad nodes' wire lengths by 4.9 %. They are now placed at
+  the point image, with the pair roles swapped in the upper half (3.1 %).
+
+Shielded full-width tracks took the LO drive
+  The first clean layout (168 by 205 um) ran every node on a full-width met3 track,
+  shielded by VSS on both sides, in channels repeated in both halves. Extraction
+  gave 40 fF to VSS on each tap, 125 fF on each split node, 185 fF on each quad node
+  and 225 fF on LOP and LON, against the 10 to 20 fF that the schematic's estimates
+  held. The tap level fell from -14.0 to -19.8 dB at tt and the switch-gate LO
+  amplitude from 0.44 to 0.24 V, under the 0.35 V of the gate-amplitude row.
+  The shields went, the VSS plane moved from met2 to li and every track now stops
+  at the last unit it serves. Capacitance to VSS fell 2.3 to 4.6 times, but the tap
+  level only came back to -17.4 dB, because coupling between nodes loads the filter
+  too.
+
+Antiphase nodes side by side
+  With the even phases grouped in a channel, quad0 ran next to quad2 and quad1 next
+  to quad3 over the whole width (31 fF each). Coupling between antiphase nodes
+  counts twice against VSS, between nodes 90 degrees apart about 1.4 times. The
+  tracks are now in cyclic order, with a VSS track between LOP and LON.
+
+Long channels repeated in both halves
+  Every node had about 320 um of track. The array is now one band per stage with
+  one channel per class between bands, each phase mirrored about the band's centre
+  line (262 by 112 um, 1389 fF of wiring). The tap level is -16.9 dB at tt. Scaling
+  the extracted wiring in the bench showed that -15.5 dB would need half of it
+  gone, and about two thirds of it sits in stub crossings and inside the bands.
+
+Stubs across the whole channel
+  The first compact version ran every stub across its channel, which doubled the
+  crossings (-18.4 dB). Stubs that stop at their own track spread the LO wires by
+  40 % and the PH wires by 23 %, so only the resistor stubs from the side with more
+  stubs cross the whole channel. Every class now spreads by less than 3.5 %.
+
+Resistor rows at the edge of the array
+  Rows on the left edge put split2's wire at 1.86 % of its section. The rows are
+  centred on the array's axis and the ports moved to the bottom and top edges.
+
+Lone stage-1 units off centre
+  Splitting the stage-1 MIM block in two halves left a lone unit 7.9 um off
+  centre. That block stays whole (residual 0.66 um in x and 0.69 um in y).
+
+Ends of the PH channel
+  PH0 and PH7 at the two ends of their channel see other surroundings than the
+  taps between, which left the I taps lagging (-0.55 degrees at tt). Starting the
+  split channel at split7 took back about 0.2 degrees.
+
+Channel margin cut to 1.0 um
+  Met3 came within 1.2 um of MIM bottom plates (capm.2b_a in KLayout, capm.11 in
+  Magic, about 50 places each). The margin is back at 1.3 um.
+
+Buffer gain for the drawn filter's loss
+  On the compact layout the smallest switch-gate amplitude was 0.30 V (fast_hot).
+  The buffer's feedback MIM went from 4 by 4 um (34 fF) to 3 by 3 um (20 fF), for
+  about 2 dB more gain (0.38 V at fast_hot, 0.42 V at tt). A 2.8 um feedback MIM
+  read 0.39 V at fast_hot, but its crossing slope at ss, 1.62 V, -40 C with low R
+  and C fell to 0.68, under the 0.7 of the slope row.
 
 Mixer, IF amplifier and bias
 ----------------------------
