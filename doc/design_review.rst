@@ -25,7 +25,7 @@ First review
        between neighbouring phases. The figure that counts is the I-to-Q error,
        and a model of the filter without loading misreads it.
      - row
-     - The filter's share of the I-to-Q error is 2.5 degrees, with staggered poles
+     - The filter's share of the I-to-Q error is 2.5 degrees (1.2 degrees since L2), with staggered poles
        and every stage loaded by the next and the last by the buffers.
      - ``filter_iq_error`` in the drawn filter's own configuration (I-to-Q error of
        the extracted filter with the real buffers as load, within 1.2 degrees, LO for
@@ -279,5 +279,6 @@ Review of the first landing
      - margin, stretch
      - The leakage figure is also taken on the mismatch samples as a stretch row, and
        the datasheet says that substrate coupling is not modelled.
-     - ``lo2_leakage_mismatch`` (stretch, eight samples at tt). The README and the
-       datasheet state that no substrate path is modelled.
+     - ``lo2_leakage_mismatch`` (stretch, eight samples at tt): -131.0 dBm worst
+       (sample 2) against -139.5 dBm without mismatch. The README states that no
+       substrate path is modelled; the datasheet will too.

@@ -19,59 +19,158 @@ IREF --[bias]--> VB, VCT, VLO, VCM, IBUF, VBP       CLK, RST_N, EN --[seq]--> bi
 
 ## Results
 
-Every figure below comes from `signoff run signoff/weyquad.toml` on the schematic, with
-junction areas and estimated wire and MIM bottom-plate loads. No block is drawn yet, so
-no figure is extracted, and the model does not exist yet. Typical is tt, 1.8 V, 27 C.
-The worst value is over the four locked corners (tt, slow_cold, slow_hot, fast_hot) and,
-where the row has them, the three RF frequencies or the LO for 2.40 and 2.48 GHz.
+Every figure below comes from one `signoff run signoff/weyquad.toml` on 2026-12-23, in CI on a clean clone. The
+receiver benches (rx, chain, leak, sleep, wake) and the LO-level bench simulate the
+polyphase filter from its drawn layout, extracted by Magic with capacitance only, and
+every other block from its schematic, with junction areas and estimated wire and MIM
+bottom-plate loads. A figure is marked *filter extracted* where its bench holds the
+drawn filter and the other blocks as schematics, *extracted* where the bench holds the
+filter alone, and *schematic* where the bench holds no drawn block. The model does not exist yet. Typical is tt,
+1.8 V, 27 C. The worst value is over the four locked corners (tt, slow_cold, slow_hot,
+fast_hot) and, where the row has them, the three RF frequencies.
 
 | row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
-| conversion gain, 8 MHz test IF | at least 30 dB | 39.9 dB at 2.44 GHz | 35.9 dB, fast_hot 2.40 GHz | `rx` | schematic |
-| image rejection | at least 28 dB | 61.2 dB at 2.44 GHz | 49.1 dB, slow_hot 2.48 GHz | `rx` | schematic |
-| image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 36.4 dB, sample 2 | `rx`, tt, 2.44 GHz | schematic |
+| conversion gain, 8 MHz test IF | at least 30 dB | 39.8 dB at 2.44 GHz | 35.6 dB, fast_hot 2.40 GHz | `rx` | filter extracted |
+| image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.3 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
+| image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.0 dB, sample 1 | `rx`, tt, 2.44 GHz | filter extracted |
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -24.4 dB | -16.2 dB, fast_hot | `lna` | schematic |
-| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.35 dB, slow_hot | `lna` | schematic, .noise estimate |
-| active power | at most 20 mW | 14.7 mW | | `chain` | schematic |
-| power-down current | at most 2 uA | 0.16 uA | 0.20 uA, fast_hot | `sleep` | schematic |
-| bias error 1.5 us after EN | at most 1 % | 0.09 % | 0.39 %, slow_hot | `wake` | schematic |
-| IF DC error 1.5 us after EN | at most 10 mV | 0.16 mV | 0.48 mV, slow_hot | `wake` | schematic |
-| IF DC error, 8 mismatch samples | at most 10 mV | | 0.93 mV, sample 4 | `wake`, tt | schematic |
-| 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.9 dB | 35.9 dB, fast_hot | `chain` | schematic |
+| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.36 dB, slow_hot | `lna` | schematic, .noise estimate |
+| active power | at most 20 mW | 14.7 mW | | `chain` | filter extracted |
+| power-down current | at most 2 uA | 0.16 uA | 0.20 uA, fast_hot | `sleep` | filter extracted |
+| bias error 1.5 us after EN | at most 1 % | 0.09 % | 0.39 %, slow_hot | `wake` | filter extracted |
+| IF DC error 1.5 us after EN | at most 10 mV | 0.16 mV | 0.48 mV, slow_hot | `wake` | filter extracted |
+| IF DC error, 8 mismatch samples | at most 10 mV | | 0.94 mV, sample 6 | `wake`, tt | filter extracted |
+| 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.8 dB | 35.6 dB, fast_hot | `chain` | filter extracted |
 | IF amplifier phase margin | at least 45 deg | 81.8 deg | 79.4 deg, slow_cold | `loops` | schematic |
 | worst CMFB phase margin | at least 45 deg | 73.2 deg | 62.8 deg, slow_cold | `loops` | schematic |
-| 2LO leakage at RFIN (stretch) | at most -70 dBm | -145.6 dBm | -140.1 dBm, fast_hot | `leak` | schematic, no mismatch, no substrate path |
+| 2LO leakage at RFIN (stretch) | at most -70 dBm | -139.5 dBm | -135.5 dBm, slow_hot | `leak` | filter extracted, no mismatch, no substrate path |
 | model against transistors | at most 1 dB | not built | | `model` | |
 | wake-up to 1 dB of final gain (stretch) | at most 2 us | not built | | `model` | |
 | sequencer bench, reset test, routing, slack | 0, 0, 0, at least 0 ns | not built | | `seq_bench`, `seq_reset`, `seq_flow` | |
 
-The project adds rows for figures of the plan that the locked rows do not reach.
+The project adds rows for figures of the plan that the locked rows do not reach. The
+filter's own row runs in `signoff run signoff/ppf.toml`, on its extracted netlist alone
+with the eight buffers as load.
 
 | project row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
-| filter I-to-Q error, loaded by the buffers | within 2.5 deg | -0.10 deg (LO 1.196 GHz) | -0.43 deg, slow_hot 1.236 GHz | `ppf` | schematic |
-| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 41.1 dB at 2.40 GHz | `rx` | schematic |
-| image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 53.0 dB at 2.40 GHz | `rx` | schematic |
-| smallest switch-gate LO amplitude | at least 0.35 V | 0.44 V | 0.41 V, fast_hot | `lolevel` | schematic |
-| gate slope at the 45-degree crossings | at least 0.7 of linear | 0.88 | 0.83, slow_cold | `lolevel` | schematic |
+| filter I-to-Q error, loaded by the buffers | within 1.2 deg | -0.34 deg (LO 1.196 GHz) | -0.77 deg, slow_hot 1.236 GHz | `ppf` in `signoff/ppf.toml` | extracted |
+| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 40.9 dB at 2.40 GHz | `rx` | filter extracted |
+| image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 63.3 dB at 2.40 GHz | `rx` | filter extracted |
+| 2LO leakage at RFIN, 8 mismatch samples (stretch) | at most -70 dBm | | -131.0 dBm, sample 2 | `leak`, tt | filter extracted, no substrate path |
+| smallest switch-gate LO amplitude | at least 0.35 V | 0.43 V | 0.38 V, fast_hot | `lolevel` | filter extracted |
+| gate slope at the 45-degree crossings | at least 0.7 of linear | 0.87 | 0.80, slow_cold | `lolevel` | filter extracted |
 | IF flatness, 1 to 10 MHz | at most 0.5 dB | 0.16 dB | 0.25 dB, fast_hot | `ifamp` | schematic |
 | settling time constant with SETTLE closed | at most 100 ns | 41 ns | 53 ns, slow_hot | `mixer` | schematic |
 | smallest gm pair Vds, LO static | at least 0.2 V | 0.45 V | 0.43 V, fast_hot | `mixer` | schematic |
 
+signoff prints these rows as met "on the schematic" whenever any cell of the bench is
+still a schematic. Its notes name the cells simulated from their SPICE netlists (bias,
+lna, lobuf, mixer, ifamp and the sequencer's gates), and ppf is not among them, so the
+filter in `rx`, `chain`, `leak`, `sleep`, `wake` and `lolevel` is the extracted one.
+
 Against the plan's budget at typical, from the same run:
 
-| figure | plan | measured | bench |
-|---|---|---|---|
-| LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.5 dB | `lna` |
-| mixer, secondary to its output loaded by the IF amplifier | 14 dB | 15.0 dB | `mixer` |
-| IF amplifier, into 10 kohm and 2 pF, 8 MHz | 6 dB | 6.5 dB | `ifamp` |
-| whole receiver, 2.44 GHz to 8 MHz | 38 dB | 39.9 dB | `rx` |
-| image rejection at 2.44 GHz | 29 dB with the whole I/Q budget used | 61.2 dB (no mismatch) | `rx` |
-| active power | 16 mW | 14.7 mW | `chain` |
+| figure | plan | measured | bench | view |
+|---|---|---|---|---|
+| LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.5 dB | `lna` | schematic |
+| mixer, secondary to its output loaded by the IF amplifier | 14 dB | 15.0 dB | `mixer` | schematic |
+| IF amplifier, into 10 kohm and 2 pF, 8 MHz | 6 dB | 6.5 dB | `ifamp` | schematic |
+| whole receiver, 2.44 GHz to 8 MHz | 38 dB | 39.8 dB | `rx` | filter extracted |
+| image rejection at 2.44 GHz | 29 dB with the whole I/Q budget used | 48.3 dB without mismatch, 31.9 dB worst of 50 mismatch samples | `rx`, `make mismatch` | filter extracted |
+| active power | 16 mW | 14.7 mW | `chain` | filter extracted |
 
-Image rejection without mismatch says little about silicon, because the schematic's
-filter has only estimated wiring. The mismatch samples (36.4 dB worst) and the drawn
-filter will set the real figure.
+The drawn filter costs image rejection. The last `signoff run` on the filter's schematic,
+before it was drawn, read 61.2 dB at tt and 36.4 dB on the worst of the eight mismatch
+samples, against 48.3 dB and 34.0 dB now, because the filter's I-to-Q error grew from
+-0.10 to -0.34 degrees at tt and to -0.77 degrees at slow_hot.
+
+## The drawn filter
+
+![Layout of the polyphase filter](doc/ppf_layout.png)
+
+`layout/ppf.py` draws the filter from the schematic's units (76 res_high_po units of
+1.41 by 7.35 um, 100 cap_mim_m3_1 units of 5 by 5 um) by its own fixed pattern and
+reads no netlist. `signoff run signoff/ppf.toml` checks it: DRC in Magic's full rules
+and the kit's KLayout deck, LVS by Magic extraction and netgen, and the I-to-Q error of
+the extracted filter loaded by the eight LO buffers.
+
+- The array is one band per stage, stacked in signal order, with one routing channel
+  per node class between the bands. LOP and LON enter at the bottom edge and PH0 to PH7
+  leave at the top edge at 3 um pitch, in order.
+- Each phase's units are mirrored about the band's centre line. Odd unit counts leave
+  centroid offsets of at most 0.66 um in x and 0.69 um in y (stage 1 MIMs), 0.32 um
+  for the stage-3 resistors and none in stage 2.
+- Tracks are met3 in cyclic phase order, so neighbours are 45 or 90 degrees apart, with
+  a VSS track between LOP and LON. Every node of a class has the same layers and
+  crossings, and lengths within 3.4 %.
+- The largest wire resistance is 0.94 % of its section's resistance (quad3), which
+  the script prints and checks against 1 %.
+- An li VSS plane lies under every MIM block, a p-tap ring surrounds the filter, every
+  MIM block has a dummy column at each end, every resistor row a dummy at each end, and
+  dummy MIM rows close the stack at the top and bottom.
+
+| figure | value | run |
+|---|---|---|
+| size | 261.6 by 111.6 um (29,181 um2) | `signoff run signoff/ppf.toml` |
+| DRC, Magic and KLayout | no violation | `signoff run signoff/ppf.toml` |
+| LVS | 176 devices and 11 ports match | `signoff run signoff/ppf.toml` |
+| extracted wiring | 1389 fF | `signoff run signoff/ppf.toml` |
+| filter I-to-Q error, LO 1.196 and 1.236 GHz | -0.34 deg at tt (LO 1.196 GHz), worst -0.77 deg at slow_hot (1.236 GHz); limit within 1.2 deg | `signoff run signoff/ppf.toml`, extracted |
+| tap level, PH against the LO EMF, tt, LO 1.196 GHz | -16.5 dB | `signoff run signoff/ppf.toml`, `ppf` bench, extracted |
+
+Extracted capacitance of each node class, mean of the class, read from the netlist that
+`signoff run signoff/ppf.toml` extracted (all parasitic capacitors on the node, and
+those to VSS):
+
+| class | to VSS | in all |
+|---|---|---|
+| I taps (PH0, PH2, PH4, PH6) | 9.78 fF | 63.31 fF |
+| Q taps (PH1, PH3, PH5, PH7) | 10.05 fF | 63.55 fF |
+| even split nodes | 25.58 fF | 123.64 fF |
+| odd split nodes | 20.64 fF | 124.82 fF |
+| quad0, quad2 | 33.44 fF | 150.96 fF |
+| quad1, quad3 | 35.23 fF | 152.73 fF |
+| LOP, LON | 35.23 fF | 98.23 fF |
+
+The Q taps carry 0.27 fF more than the I taps to VSS and 0.24 fF more in all, which
+is worth well under 0.1 degree.
+
+The layout departs from the plan in two ways, and both are written down here rather
+than hidden:
+
+- It is 261.6 by 111.6 um against the plan's guide of about 80 by 140 um. The stage-2
+  band (34 resistor places and 28 two-high MIM columns) sets the width.
+- The MIM blocks have dummy columns at both ends, but a routing channel, not a dummy
+  row, lies above and below each inner block. Only the top and bottom of the stack
+  have dummy MIM rows.
+
+The wiring costs about 2.9 dB of tap level against the schematic (`signoff sim
+signoff/ppf.toml ppf --corner tt` with the earlier 34 fF buffer feedback MIM: -16.9 dB
+extracted, -14.0 dB on the schematic), because coupling between nodes loads the filter
+as well as capacitance to VSS. The LO buffers' feedback MIM went from 34 to 20 fF to
+take that back at the switch gates. The design failure
+notes keep the steps.
+
+## Runs outside CI
+
+Three make targets run sweeps that CI does not, each on the extracted filter, and
+write their results with the exact commands into a note in `doc/`:
+
+| target | what it runs | result | note |
+|---|---|---|---|
+| `make crossings` | the block benches, rx at 2.40 and 2.48 GHz and the filter at seven crossings of the ranges that no locked corner reaches | 104 figures met, 1 missed: the smallest switch-gate LO amplitude is 0.349 V at ff, 1.62 V, 85 C with typical R and C (limit 0.35 V). Receiver gain at least 34.7 dB and image rejection at least 42.7 dB at every crossing; filter I-to-Q error within -0.82 degrees | `doc/crossings.rst` |
+| `make lo-sweep` | rx at 2.44 GHz at tt and slow_hot with the LO from 5 to 11 dBm | gain from 38.1 to 40.8 dB at tt and from 36.3 to 38.3 dB at slow_hot, image rejection 48.1 to 48.7 dB and 43.5 to 43.8 dB, every row met. The receiver's own switch-gate amplitude falls under 0.35 V below 6 dBm at tt and below 7 dBm at slow_hot, which no row judges there | `doc/lo_sweep.rst` |
+| `make mismatch` | rx on 50 mismatch samples at tt and at slow_hot, the corner with the least image-rejection margin | image rejection worst 31.92 dB, mean 43.85 dB, standard deviation 6.98 dB at tt, and worst 30.57 dB, mean 39.46 dB, standard deviation 4.97 dB at slow_hot. Gain worst 38.01 and 36.19 dB | `doc/mismatch.rst` |
+
+The crossing miss stays open in `signoff/pending`. The least image-rejection margin
+found anywhere is 2.6 dB (slow_hot, mismatch sample 26), above the 1 dB that would call
+for the phase trim of the plan, so the trim is not built.
+
+No substrate path is modelled. The 2LO leakage figures come from the extracted filter
+and schematic blocks, with MOSFET junctions to VSS but no substrate network, so
+coupling through the substrate to RFIN is not in them.
 
 ## Ports
 
@@ -97,14 +196,14 @@ taken with this sign fixed, so a receiver with I and Q swapped reads negative.
 Each block is one hand-written SPICE subcircuit in `cells/`, on nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1. Coils and the transformer are lumped with Q 15 at
 2.44 GHz. Every MOSFET has its junction areas, and wire and MIM bottom-plate estimates
-are commented capacitors. `rxcore` joins the analog blocks and gives each block its own
+are commented capacitors, except in `ppf`, whose wiring comes from its extracted layout. `rxcore` joins the analog blocks and gives each block its own
 supply pin so that benches can read its current. `weyquad` adds the sequencer's gate
 netlist and ties the supply pins to VDD.
 
 | cell | what it is |
 |---|---|
 | `lna` | cascode LNA, 240 um input device at about 2.7 mA, Lg, Cp, Ls by power-constrained simultaneous noise and impedance match, primary de-Q'd to a loaded Q near 4, 5:4 centre-tapped transformer |
-| `ppf` | three-stage RC octet-phase filter of unit resistors (1.97 kohm) and unit MIMs (53 fF); stage 2 splits with equal units on every output. Written by `scripts/ppf_netlist.py` |
+| `ppf` | three-stage RC octet-phase filter of unit resistors (1.97 kohm) and unit MIMs (53 fF); stage 2 splits with equal units on every output. Drawn by `layout/ppf.py` |
 | `lobuf` | linear CMOS inverter with capacitive feedback, current from a starving PMOS on IBUF, AC-coupled to two switch gates biased at VLO |
 | `mixer` | top-LO sub-harmonic mixer, gm pair without tail, two shared source nodes of four switches, 2 um PMOS loads, 3 kohm CM-sense pair, two-path CMFB |
 | `ifamp` | coupling capacitors (19 pF), Rin 29 kohm, Rf 78 kohm around a one-stage fully differential OTA with CMFB; SETTLE shorts Rin and Rf |
@@ -116,40 +215,51 @@ loops bench breaks their loops for Tian's method. They carry no signal function.
 
 ## Set-up and tests
 
-The project needs ngspice, Yosys (with read_slang), the sky130A kit in the folder that
-the environment's `PDK_ROOT` names, Python 3 with NumPy and pytest, and `signoff`, the
-project's sign-off tool, on the path. `make` stops at once where `PDK_ROOT` is unset.
-On a fresh machine two commands do all set-up and checking:
+The project needs ngspice, Yosys (with read_slang), Magic, netgen and KLayout, the
+sky130A kit in the folder that the environment's `PDK_ROOT` names, Python 3 with NumPy
+and pytest, a Python with the klayout module for the layout script (`PYTHON_EXE` where
+set, else `python3`), and `signoff`, the project's sign-off tool, on the path. `make`
+stops at once where `PDK_ROOT` is unset. On a fresh machine two commands do all set-up
+and checking:
 
 ```
-make          # builds the sequencer netlist and runs the receiver (rx) at typical
+make          # builds the filter's GDS and the sequencer netlist, runs the receiver (rx) at typical
 make test     # builds everything, runs the unit tests and signoff run on each configuration
 ```
 
-`.ci/run` installs the Python packages and calls `make test`. The last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. While the rows in
-`signoff/pending` stay open, the verdict is SIGNOFF OPEN.
+`.ci/run` installs the Python packages (the klayout module from PyPI where the tools'
+own Python lacks it) and calls `make test`. The last line of `signoff run` is its
+verdict, and only SIGNOFF PASS is signed off. While the rows in `signoff/pending` stay
+open, the verdict of `signoff/weyquad.toml` is SIGNOFF OPEN.
+
+`make layout-png` redraws `doc/ppf_layout.png`. `make crossings`, `make lo-sweep` and
+`make mismatch` run the sweeps above (about 4, 3 and 16 minutes on 8 cores with
+`SWEEP_JOBS=8`) and rewrite their notes in `doc/`.
 
 ## Run times
 
-CPU time of one run of each bench at typical, each deck run alone by ngspice on one
-thread on this 8-core machine, after the `signoff run` below. The plan allows one `rx`
-run 4 CPU minutes.
+CPU time of one run of each bench at typical on one ngspice thread on this 8-core
+machine. The figures for `rx` come from the CPU time that `make mismatch` and
+`make crossings` recorded, the others from decks run alone on the schematic filter
+before it was drawn, whose extracted netlist adds 179 capacitors. The plan allows one
+`rx` run 4 CPU minutes.
 
 | bench | runs in a whole sign-off | CPU time of one run |
 |---|---|---|
-| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 72 to 76 s (66 s for a mismatch sample) |
+| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 70 to 79 s |
 | `chain` | 4 | 118 s |
-| `leak` | 4 | 76 s |
+| `leak` | 12 (4 corners, 8 mismatch samples) | 76 s |
 | `sleep` | 4 | 76 s |
 | `wake` | 12 (4 corners, 8 mismatch samples) | 197 s (194 s for a mismatch sample) |
 | `mixer` | 4 | 53 s |
 | `lolevel` | 4 | 1.7 s |
 | `loops` | 4 | 0.9 s |
-| `ifamp` | 4 | 0.6 s |
-| `ppf` | 8 | 0.5 s |
+| `ifamp` | 4, and 4 more for the planted IF coupling fault | 0.6 s |
 | `lna` | 4 | 0.4 s |
+| `ppf`, in `signoff/ppf.toml` | 8 | 0.5 s |
 
-The whole `signoff run signoff/weyquad.toml` took 11 minutes 49 seconds of wall time
-and 92 CPU minutes on 8 cores, against the plan's 30 minutes. `wake` takes the largest
-share, because its flops need steps of 0.25 ns for 14 us.
+The whole `.ci/run` on a clean clone with an empty HOME took 19 minutes 14 seconds of
+wall time and 148 CPU minutes on 8 cores, against the plan's 30 minutes: the unit
+tests, `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its
+layout fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 1139 s).
+`wake` takes the largest share, because its flops need steps of 0.25 ns for 14 us.
