@@ -14,7 +14,7 @@ def config():
     return sweeps.load_config("tests/cases/sweeps_rows.toml", ROOT)
 
 
-def verdicts_of(config, values_name="sweeps_values.csv", log_name="sweeps_sim.log"):
+def verdicts_of(config, values_name="sweeps_values.csv", log_name="sweeps_sim_output.txt"):
     values = sweeps.read_values(CASES / values_name)
     statuses = sweeps.read_statuses((CASES / log_name).read_text())
     return sweeps.judge(values, statuses, config)
@@ -95,7 +95,7 @@ def test_garbled_condition_fails():
 
 # VERDICTS
 def test_statuses_are_read():
-    statuses = sweeps.read_statuses((CASES / "sweeps_sim.log").read_text())
+    statuses = sweeps.read_statuses((CASES / "sweeps_sim_output.txt").read_text())
     assert set(statuses) == {"conversion_gain", "image_rejection", "image_rejection_mismatch"}
     assert statuses["image_rejection_mismatch"][0] == "met"
 
@@ -162,13 +162,13 @@ def test_lo_levels():
 
 # PRINTED FIGURES
 def test_printed_figures_of_one_run():
-    text = (CASES / "sweeps_sim.log").read_text()
+    text = (CASES / "sweeps_sim_output.txt").read_text()
     found = sweeps.printed(text, "rx", "tt frf=2440000000.0 temp=27.0")
     assert found == {"gain_db": 39.925, "irr_db": 61.227}
 
 
 def test_printed_range_is_not_a_number():
-    text = (CASES / "sweeps_sim.log").read_text()
+    text = (CASES / "sweeps_sim_output.txt").read_text()
     with pytest.raises(sweeps.SweepError, match="not NAME=number"):
         sweeps.printed(text, "rx", "tt frf=2440000000.0 temp=27.0 mismatch")
 
