@@ -233,8 +233,9 @@ verdict, and only SIGNOFF PASS is signed off. While the rows in `signoff/pending
 open, the verdict of `signoff/weyquad.toml` is SIGNOFF OPEN.
 
 `make layout-png` redraws `doc/ppf_layout.png`. `make crossings`, `make lo-sweep` and
-`make mismatch` run the sweeps above (about 4, 3 and 16 minutes on 8 cores with
-`SWEEP_JOBS=8`) and rewrite their notes in `doc/`.
+`make mismatch` run the sweeps above and rewrite their notes in `doc/`. The recorded
+runs took about 9 minutes with `SWEEP_JOBS=3`, 18 minutes with `SWEEP_JOBS=1` and 24
+minutes with `SWEEP_JOBS=8`, each note giving its own CPU and wall times.
 
 ## Run times
 
