@@ -259,8 +259,9 @@ before it was drawn, whose extracted netlist adds 179 capacitors. The plan allow
 | `lna` | 4 | 0.4 s |
 | `ppf`, in `signoff/ppf.toml` | 8 | 0.5 s |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 19 minutes 14 seconds of
-wall time and 148 CPU minutes on 8 cores, against the plan's 30 minutes: the unit
-tests, `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its
-layout fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 1139 s).
+The whole `.ci/run` on a clean clone with an empty HOME took 14 minutes 55 seconds of
+wall time and 114 CPU minutes on 8 cores on its last run (19 minutes 14 seconds and 148
+CPU minutes on the run before), against the plan's 30 minutes: the unit tests,
+`signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its layout
+fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 878 s).
 `wake` takes the largest share, because its flops need steps of 0.25 ns for 14 us.
