@@ -19,6 +19,7 @@ PINS = {"met1": (68, 16), "met3": (70, 16), "met4": (71, 16)}
 SHEET = {"met2": 0.125, "met3": 0.047, "met4": 0.047}  # ohm per square
 SECTION = {1: 394.0, 2: 493.0, 3: 657.0}  # ohm, parallel units of each stage
 UNIT_OHM = 1970.0
+UNIT_FARAD = 53e-15
 
 # DIMENSIONS (nm)
 BAND = 12890  # height of a band, two MIM units or one resistor
@@ -538,12 +539,12 @@ def wire_resistance(records):
     return ratios
 
 
-def stub_resistance(records):
+def stub_resistance(records, kind):
+    """Largest resistance of one unit's own stub, in ohm, at its narrowest width throughout."""
     worst = 0.0
     for stub in records["stubs"]:
-        if "channel_length" in stub and stub["unit"][1] == "R" and stub["node"] != "VSS":
-            ohm = SHEET[stub["layer"]] * (stub["length"] + stub["channel_length"]) / stub["width"]
-            worst = max(worst, ohm / UNIT_OHM)
+        if "channel_length" in stub and stub["unit"][1] == kind and stub["node"] != "VSS":
+            worst = max(worst, SHEET[stub["layer"]] * (stub["length"] + stub["channel_length"]) / stub["width"])
     return worst
 
 
@@ -615,7 +616,10 @@ def main():
     print(f"largest wire resistance ratio: {100 * ratios[node]:.2f} % ({node})")
     for name, nodes in CLASSES.items():
         print(f"  {name}: " + " ".join(f"{100 * ratios[n]:.2f}" for n in nodes))
-    print(f"largest resistor stub against its unit: {100 * stub_resistance(records):.2f} %")
+    # A unit's own stub is in series with that unit alone, so it is judged against the unit.
+    print(f"largest resistor stub: {100 * stub_resistance(records, 'R') / UNIT_OHM:.2f} % of its unit")
+    mim = stub_resistance(records, "C")
+    print(f"largest MIM stub: {mim:.2f} ohm, {100 * mim * 2 * np.pi * 1.216e9 * UNIT_FARAD:.2f} % of its unit's reactance at the LO")
     lengths = wire_lengths(records)
     for name, nodes in CLASSES.items():
         totals = [sum(lengths[n].values()) for n in nodes]

@@ -105,8 +105,12 @@ the extracted filter loaded by the eight LO buffers.
 - Tracks are met3 in cyclic phase order, so neighbours are 45 or 90 degrees apart, with
   a VSS track between LOP and LON. Every node of a class has the same layers and
   crossings, and lengths within 3.4 %.
-- The largest wire resistance is 0.94 % of its section's resistance (quad3), which
-  the script prints and checks against 1 %.
+- The largest resistance of a node's shared wiring (its track and port spur, from its
+  section's resistors to the farthest tap) is 0.94 % of the section's resistance
+  (quad3), which the script prints and checks against 1 %. Each unit's own stub is in
+  series with that unit alone, and the script prints it against the unit: at most
+  0.39 % of a resistor unit, and 3.6 ohm in series with one MIM unit, 0.15 % of its
+  reactance at the LO.
 - An li VSS plane lies under every MIM block, a p-tap ring surrounds the filter, every
   MIM block has a dummy column at each end, every resistor row a dummy at each end, and
   dummy MIM rows close the stack at the top and bottom.
