@@ -310,6 +310,15 @@ def simulate(command, out):
     return run
 
 
+def receiver_command(args, config, name, *more):
+    """signoff sim of rx at one corner, held at that corner's own temperature."""
+    corner = config.corners.get(name)
+    if corner is None:
+        raise SweepError(f"there is no corner {name}; there are {', '.join(config.corners)}")
+    return [args.signoff, "sim", args.config, "rx", "--corner", name, "--at", f"temp={corner['temp']:g}",
+            "--at", f"frf={args.frf}", *more, "-j", args.jobs]
+
+
 def temperature_groups(names, corners):
     """Corner names grouped by temperature, in the order given."""
     groups = {}
@@ -467,11 +476,7 @@ def lo_sweep(args):
     levels = {f"{lo_emf(dbm, nominal):.6g}": dbm for dbm in args.dbm}
     runs, verdicts = [], []
     for name in args.corners:
-        corner = config.corners.get(name)
-        if corner is None:
-            raise SweepError(f"there is no corner {name}; there are {', '.join(config.corners)}")
-        command = [args.signoff, "sim", args.config, "rx", "--corner", name, "--at", f"temp={corner['temp']:g}",
-                   "--at", f"frf={args.frf}", "--at", f"lo_emf={','.join(levels)}", "--samples", "0", "-j", args.jobs]
+        command = receiver_command(args, config, name, "--at", f"lo_emf={','.join(levels)}", "--samples", "0")
         runs.append(simulate(command, pathlib.Path(args.out) / name))
         verdicts += judge(runs[-1].values(), runs[-1].statuses(), config)
 
@@ -527,11 +532,7 @@ def mismatch(args):
     figures = {"rx.irr_db": "Image rejection", "rx.gain_db": "Gain"}
     runs, verdicts, summary, faults = [], [], [], []
     for name in args.corners:
-        corner = config.corners.get(name)
-        if corner is None:
-            raise SweepError(f"there is no corner {name}; there are {', '.join(config.corners)}")
-        command = [args.signoff, "sim", args.config, "rx", "--corner", name, "--at", f"temp={corner['temp']:g}",
-                   "--at", f"frf={args.frf}", "--samples", args.samples, "--seed", args.seed, "-j", args.jobs]
+        command = receiver_command(args, config, name, "--samples", args.samples, "--seed", args.seed)
         runs.append(simulate(command, pathlib.Path(args.out) / name))
         found = judge(runs[-1].values(), runs[-1].statuses(), config, judged_by)
         verdicts += found
