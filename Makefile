@@ -36,7 +36,7 @@ MISMATCH_FRF     ?= 2.44e9
 # Yosys's abc can hang where TMPDIR is long.
 export TMPDIR := /tmp
 
-.PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch
+.PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch flow
 
 all: rx
 
@@ -75,6 +75,11 @@ build/seq.json: rtl/seq.sv
 
 build/seq.spice: build/seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow on the sequencer, in build/flow, as the seq_flow bench runs it.
+flow:
+	$(PYTHON) -m weyquad.seqflow
 
 # TESTS
 units:
