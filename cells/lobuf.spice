@@ -12,7 +12,7 @@ xmp drain gatep vint vint sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.2
 
 * INPUT COUPLING AND FEEDBACK
 xcin gaten IN sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.21 pF, with xcfeedback sets the gain
-xcfeedback gaten drain sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 20 fF, 2 dB more gain for the drawn filter's wiring loss
+xcfeedback gaten drain sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95  $ 19 fF, gain held between the gate-amplitude and crossing-slope limits at the crossings
 xcshift gatep gaten sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF, about 5 x the PMOS gate
 xrbias drain gaten VSS sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm, self-bias of the NMOS gate
 xrgatep IBUF gatep VSS sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20 kohm

@@ -142,6 +142,33 @@ Buffer gain for the drawn filter's loss
   read 0.39 V at fast_hot, but its crossing slope at ss, 1.62 V, -40 C with low R
   and C fell to 0.68, under the 0.7 of the slope row.
 
+Switch-gate amplitude short at ff, 1.62 V, 85 C
+  ``make crossings`` read 0.349 V of smallest switch-gate amplitude at ff, 1.62 V,
+  85 C with typical R and C, under the 0.35 V of lo_gate_amplitude. The buffer's gain
+  falls about 3 dB from -40 to 85 C because gm at a fixed current falls with mobility,
+  so the feedback MIM trades the hot amplitude against the cold crossing slope. The
+  lolevel bench at all eleven corners of ``sweeps/weyquad.toml`` recorded three sizes:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - feedback MIM
+       - gate amplitude, ff, 1.62 V, 85 C
+       - crossing slope, ss, 1.62 V, -40 C, low R and C
+     * - 2.8 um
+       - 0.362 V
+       - 0.681 (missed)
+     * - 2.9 um
+       - 0.356 V
+       - 0.6999 (missed)
+     * - 2.95 um
+       - 0.353 V
+       - 0.709
+
+  The MIM is now 2.95 um, which meets both rows at every corner and crossing by about
+  1 %. A wider margin needs a buffer current that rises with temperature, which the
+  bias block does not provide.
+
 Mixer, IF amplifier and bias
 ----------------------------
 

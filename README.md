@@ -164,7 +164,7 @@ write their results with the exact commands into a note in `doc/`:
 
 | target | what it runs | result | note |
 |---|---|---|---|
-| `make crossings` | the block benches, rx at 2.40 and 2.48 GHz and the filter at seven crossings of the ranges that no locked corner reaches | 104 figures met, 1 missed: the smallest switch-gate LO amplitude is 0.349 V at ff, 1.62 V, 85 C with typical R and C (limit 0.35 V). Receiver gain at least 34.7 dB and image rejection at least 42.7 dB at every crossing; filter I-to-Q error within -0.82 degrees | `doc/crossings.rst` |
+| `make crossings` | the block benches, rx at 2.40 and 2.48 GHz and the filter at seven crossings of the ranges that no locked corner reaches | 105 figures met. The smallest switch-gate LO amplitude is 0.353 V at ff, 1.62 V, 85 C with typical R and C (limit 0.35 V) and the smallest crossing slope 0.709 at ss, 1.62 V, -40 C with low R and C (limit 0.7). Receiver gain at least 34.7 dB and image rejection at least 42.7 dB at every crossing; filter I-to-Q error within -0.82 degrees | `doc/crossings.rst` |
 | `make lo-sweep` | rx at 2.44 GHz at tt and slow_hot with the LO from 5 to 11 dBm | gain from 38.1 to 40.8 dB at tt and from 36.3 to 38.3 dB at slow_hot, image rejection 48.1 to 48.7 dB and 43.5 to 43.8 dB, every row met. The receiver's own switch-gate amplitude falls under 0.35 V below 6 dBm at tt and below 7 dBm at slow_hot, which no row judges there | `doc/lo_sweep.rst` |
 | `make mismatch` | rx on 50 mismatch samples at tt and at slow_hot, the corner with the least image-rejection margin | image rejection worst 31.92 dB, mean 43.85 dB, standard deviation 6.98 dB at tt, and worst 30.57 dB, mean 39.46 dB, standard deviation 4.97 dB at slow_hot. Gain worst 38.01 and 36.19 dB | `doc/mismatch.rst` |
 
