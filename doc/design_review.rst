@@ -37,7 +37,9 @@ First review
      - EN low and RST_N low clear every flop and output asynchronously. Only EN's
        rise passes the two-flop synchroniser.
      - ``sleep`` bench (awake, then EN and CLK stop together, current 2 us later) at
-       every corner. The sequencer's own bench is not built yet.
+       every corner; ``sequencer_bench`` (EN falling on the edge where CLK stops and a
+       period after, CLK then held for 32 cycles, checked against the reference
+       timeline); the planted ``fault_logic`` (clear made synchronous) caught by it.
    * - R3
      - The MIM spread detunes a Q 15 tank by about 185 MHz at the band edges, for
        3 to 6 dB of gain.
