@@ -1,0 +1,45 @@
+Weyquad model, bias settling of the receiver core after EN, LO and RF idle
+
+* The bench sets the sequencer's edges (t_bias, t_rf, t_settle_on, t_settle_off) and t_end.
+
+* SUPPLIES AND REFERENCE
+vbias vddbias 0 {vdd}
+vlna vddlna 0 {vdd}
+vlo vddlo 0 {vdd}
+vmixi vddmixi 0 {vdd}
+vmixq vddmixq 0 {vdd}
+vifi vddifi 0 {vdd}
+vifq vddifq 0 {vdd}
+vref ref 0 {vdd}
+iref ref iref 10u
+
+* RF AND LO IDLE
+rrf rfin 0 50
+rlop lop 0 50
+rlon lon 0 50
+
+* CONTROLS ON THE SEQUENCER'S TIMELINE
+vbiasen biassource 0 pwl(0 0 {t_bias} 0 {t_bias + 1n} {vdd})
+rbiasen biassource bias_en 100
+vrfen rfsource 0 pwl(0 0 {t_rf} 0 {t_rf + 1n} {vdd})
+rrfen rfsource rf_en 100
+vsettle settlesource 0 pwl(0 0 {t_settle_on} 0 {t_settle_on + 1n} {vdd} {t_settle_off} {vdd} {t_settle_off + 1n} 0)
+rsettle settlesource settle 100
+
+xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
+
+* IF LOADS
+rloadi ifip ifin 10k
+cloadi ifip ifin 2p
+rloadq ifqp ifqn 10k
+cloadq ifqp ifqn 2p
+
+.save i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq)
+.save v(xcore.vb) v(xcore.vct) v(xcore.vlo) v(xcore.vcm)
+
+.control
+set num_threads=1
+tran 1n $&t_end 0 1n
+wrdata bias.txt i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq) v(xcore.vb) v(xcore.vct) v(xcore.vlo) v(xcore.vcm)
+.endc
+.end
