@@ -270,3 +270,28 @@ Wake reference with a control at the wrong level
   bias_error_pct = 100 and if_error_mv = 496 against limits of 1 % and 10 mV. The
   bench as committed ties every control to its awake level and reads 0.09 % and
   0.16 mV at tt.
+
+Model bench
+-----------
+
+ngspice errors that exit 0
+  Errors inside a ``.control`` block (a scalar indexed, a plot that does not exist)
+  print "Error:" and still return 0, and the first LNA deck printed empty figures.
+  The model bench now reads every log for error lines and needs each figure it
+  expects.
+
+Noise plot under another name
+  After three ``.ac`` runs the noise spectrum was in plot ``noise3``, so
+  ``setplot noise1`` failed. The decks read the current plot instead.
+
+Negative coupling pole
+  An unweighted fit of the IF response, in Hz, gave a negative coupling pole. The
+  fit now weighs the relative error, with frequency in MHz, and the transimpedance
+  fit stops at 10 MHz, above which the mixer's output pole bends it.
+
+Flicker noise of the held gm pair
+  With the switches held, the gm pair's 1/f noise at 8 MHz reached the IF output and
+  the model's noise figure read 16.1 dB at tt. With the LO running the switches move
+  that noise to 2LO, so the estimate leaves out the gm pair's flicker part (9.9 dB).
+  The RF source resistors of the mixer's noise run are noiseless, because the
+  source's noise is already counted in the LNA's figure.
