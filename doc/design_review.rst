@@ -203,8 +203,7 @@ Third review: layout, model, logic and faults
 ---------------------------------------------
 
 One reader who had no part in the plan took its sections on the layout, the model, the
-sequencer and the planted faults. Where a part is not built yet, the row names the
-part that will carry it and its item in ``signoff/pending``.
+sequencer and the planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +221,10 @@ part that will carry it and its item in ``signoff/pending``.
      - row
      - The gain is split once, at the mixer's output node. The mixer's figure
        includes the IF input as its load and the IF figure starts at that node.
-     - Not built yet (pending ``model``): ``model_agreement`` at every corner, and a
-       model test on a two-resistor divider with a known answer.
+     - ``model_agreement`` at every corner, the model's gain against an rx run in the
+       same ``model`` bench; the unit test
+       ``test_gain_split_at_the_mixer_node_is_exact`` on a two-resistor divider with a
+       known answer.
    * - L2
      - The measured schematic mismatch already takes about 1.7 degrees of I-to-Q
        error, so a drawn filter at a 2.5-degree share in the same sign loses the
