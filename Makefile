@@ -30,13 +30,21 @@ MISMATCH_CORNER  ?= slow_hot
 MISMATCH_SEED    ?= 0
 MISMATCH_FRF     ?= 2.44e9
 
+# DATASHEET
+VALUES_DIR       ?= build/signoff
+CURVES           ?= $(PYTHON) -m weyquad.curves --signoff $(SIGNOFF) -j $(CURVE_JOBS)
+CURVE_JOBS       ?= 2
+PAD_CAPACITANCE  ?= 0 50e-15 100e-15 150e-15 200e-15 250e-15 300e-15
+PLOTS            ?= $(PYTHON) scripts/plots.py
+
 # A layout whose wires break the 1 % resistance rule must not stay behind as built.
 .DELETE_ON_ERROR:
 
 # Yosys's abc can hang where TMPDIR is long.
 export TMPDIR := /tmp
 
-.PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch
+.PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch \
+        datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep
 
 all: rx
 
@@ -102,6 +110,40 @@ lo-sweep:
 mismatch:
 	$(SWEEPS) --out build/sweeps/mismatch --doc doc/mismatch.rst mismatch --corners tt $(MISMATCH_CORNER) \
 	  --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) --frf $(MISMATCH_FRF)
+
+# DATASHEET
+# The row table comes from the values.csv that signoff run leaves for each configuration.
+datasheet:
+	$(PYTHON) -m weyquad.datasheet signoff/weyquad.toml signoff/ppf.toml --values $(VALUES_DIR) \
+	  --out doc/datasheet_rows.rst
+
+gain-irr: build
+	$(CURVES) --out build/sweeps/gain_irr --doc doc/gain_irr.rst gain-irr
+
+lna-curves: build
+	$(CURVES) --out build/sweeps/lna_curves --doc doc/lna_curves.rst lna-curves
+
+pad-s11: build
+	$(CURVES) --out build/sweeps/pad_s11 --doc doc/pad_s11.rst pad-s11 --cpad $(PAD_CAPACITANCE)
+
+wake-trace: build
+	$(CURVES) --out build/sweeps/wake_trace --doc doc/wake_trace.rst wake-trace
+
+# PLOTS
+# These read the records that the targets above and make lo-sweep leave in build/sweeps.
+plots: plot-gain-irr plot-lna plot-wake plot-lo-sweep
+
+plot-gain-irr:
+	$(PLOTS) gain-irr build/sweeps/gain_irr doc/plot_gain_irr.png
+
+plot-lna:
+	$(PLOTS) lna build/sweeps/lna_curves doc/plot_lna.png
+
+plot-wake:
+	$(PLOTS) wake build/sweeps/wake_trace doc/plot_wake.png
+
+plot-lo-sweep:
+	$(PLOTS) lo-sweep build/sweeps/lo_sweep doc/plot_lo_sweep.png
 
 clean:
 	rm -rf build

@@ -8,6 +8,10 @@ Weyquad wake-up from power-down, LO static
 .csparam t_end = {t_end}
 .csparam t_check_from = {t_check - period}
 .csparam t_end_from = {t_end - period}
+.csparam t_en = {t_en}
+.csparam supply_v = {vdd}
+.csparam t_record_from = {t_en - 0.25u}
+.csparam t_record_to = {t_en + 5u}
 
 .include ../cells/rxcore.spice
 .include ../build/seq.spice
@@ -60,7 +64,7 @@ cloadq ifqp ifqn 2p
 
 .save i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq)
 .save v(xcore.vb) v(xcore.vct) v(xcore.vlo) v(xcore.vcm)
-.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(ready) v(settle)
+.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(ready) v(settle) i(vdig)
 
 .control
 set blocks = ( bias lna lo mixi mixq ifi ifq )
@@ -151,4 +155,29 @@ end
 meas tran ready_check find v(ready) at=$&t_check
 meas tran ready_end find v(ready) at=$&t_end
 print bias_error_pct if_error_mv
+
+* RECORD
+* The IF outputs and the supply current from 0.25 us before EN to 5 us after it, for
+* the datasheet. linearize puts them on the 1 ns print step of the tran line, and the
+* cut keeps the record near 0.6 MB.
+linearize v(ifip) v(ifin) v(ifqp) v(ifqn) i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq) i(vdig) v(settle) v(ready)
+let first = floor(t_record_from / 1n + 0.5)
+let last = floor(t_record_to / 1n + 0.5)
+let if_i_all = v(ifip) - v(ifin)
+let if_q_all = v(ifqp) - v(ifqn)
+let if_cm_all = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn)) / 4
+let supply_all = -(i(vbias) + i(vlna) + i(vlo) + i(vmixi) + i(vmixq) + i(vifi) + i(vifq) + i(vdig))
+let record_time = time[first,last]
+let if_i = if_i_all[first,last]
+let if_q = if_q_all[first,last]
+let if_cm = if_cm_all[first,last]
+let supply = supply_all[first,last]
+let settle_all = v(settle)
+let ready_all = v(ready)
+let settle_v = settle_all[first,last]
+let ready_v = ready_all[first,last]
+setscale record_time
+set wr_singlescale
+wrdata wake.txt if_i if_q if_cm supply settle_v ready_v
+echo "en $&t_en vdd $&supply_v" > wake.meta
 .endc

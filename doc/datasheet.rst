@@ -1,0 +1,313 @@
+Weyquad datasheet
+=================
+
+Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, delivered as a hard macro. It
+converts the 2.40 to 2.4835 GHz band to a low IF (2 MHz channel IF, 8 MHz test IF) for
+IEEE 802.15.4 sensor nodes. The mixers are top-LO sub-harmonic mixers, so the LO runs
+near 1.2 GHz and never sits at the RF frequency. The SoC supplies the LO as a
+differential 1.2 GHz signal, a 10 uA reference current and a 16 MHz clock for the
+wake-up sequencer.
+
+Description
+-----------
+
+A cascode LNA with inductive source degeneration drives a 5:4 transformer to
+differential. Two top-LO sub-harmonic mixers, I and Q, take four LO phases each from an
+RC octet-phase polyphase filter and eight linear CMOS inverter buffers. The four switches
+on each shared source node cancel 2LO there. A resistive-feedback IF amplifier follows
+each mixer and drives the IF pair. A bias block mirrors IREF to every block, and a small
+sequencer enables bias, then the RF blocks, and briefly shorts the IF coupling pole
+before it raises READY.
+
+.. code-block:: text
+
+                 lna                                   mixer (I)                       ifamp (I)
+   RFIN --[Lg, Cp, cascode, Ls, tank, 5:4 T]--+--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFIP, IFIN
+                                              +--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFQP, IFQN
+                                                       mixer (Q)                       ifamp (Q)
+   LOP, LON --[ppf: 3-stage octet RC]--PH0..PH7--[8 x lobuf, AC-coupled to VLO]--+-- PH0, PH2, PH4, PH6 --> mixer (I)
+                                                                                 +-- PH1, PH3, PH5, PH7 --> mixer (Q)
+   IREF --[bias]--> VB, VCT, VLO, VCM, IBUF, VBP       CLK, RST_N, EN --[seq]--> bias_en, rf_en, settle, READY
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - One domain, 1.62 to 1.98 V
+   * - RFIN
+     - input
+     - RF, single-ended, 50 ohm, 2.40 to 2.4835 GHz, DC-blocked inside
+   * - LOP, LON
+     - input
+     - LO, 1.196 to 1.238 GHz, two antiphase legs, each from 50 ohm, no DC
+   * - IFIP, IFIN
+     - output
+     - I pair, common mode about 0.75 VDD
+   * - IFQP, IFQN
+     - output
+     - Q pair, common mode about 0.75 VDD
+   * - IREF
+     - input
+     - 10 uA reference current sourced by the SoC
+   * - CLK
+     - input
+     - 16 MHz clock for the sequencer
+   * - RST_N
+     - input
+     - Reset, active low, asynchronous
+   * - EN
+     - input
+     - Wake request, active high. Its fall powers the receiver down at once.
+   * - READY
+     - output
+     - High once bias and IF outputs have settled
+
+For RF above twice the LO, IFI leads IFQ by 90 degrees, so the SoC forms I + jQ for the
+upper sideband. Inside the macro PHk leads PH0 by k x 45 degrees of LO. The I mixer takes
+the even phases and the Q mixer the odd ones on the same pins. Our image-rejection figure
+is taken with this sign fixed, so a receiver with I and Q swapped would read negative.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - RF frequency
+     - 2.40
+     -
+     - 2.4835
+     - GHz
+   * - LO frequency, (RF - IF) / 2
+     - 1.196
+     -
+     - 1.238
+     - GHz
+   * - LO level, available in total from both legs
+     -
+     - 8
+     -
+     - dBm
+   * - LO EMF of each leg, through 50 ohm
+     -
+     - 1.12
+     -
+     - V peak
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+   * - CLK
+     -
+     - 16
+     -
+     - MHz
+   * - RF source
+     -
+     - 50
+     -
+     - ohm
+   * - IF load across each pair
+     -
+     - 10 kohm in parallel with 2 pF
+     -
+     -
+
+The two LO legs are antiphase sine waves, and together they deliver 8 dBm available into
+the macro. The LO sweep below shows the margin for a weaker or stronger LO.
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the last sign-off run of each configuration, so every
+figure names the configuration and bench that produced it. Its view column says what
+was simulated:
+
+- *filter extracted, other blocks schematic*: a whole-receiver testbench (rx, chain,
+  leak, sleep, wake, lolevel) with the polyphase filter extracted from its layout
+  (capacitance only) and every other block on its schematic, with junction areas and
+  estimated wire and MIM bottom-plate loads. The sequencer is simulated from the
+  kit's cell netlists where it acts.
+- *schematic*: a block testbench (lna, mixer, ifamp, loops) on schematics only.
+- *extracted*: the drawn filter alone, extracted, loaded by the eight LO buffers.
+- *model*: the Python model of gain, noise, image rejection and wake-up.
+- *RTL simulation* and *OpenROAD flow*: the sequencer's bench and reset test in Icarus,
+  and its place-and-route run.
+
+Min and max are taken over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+high R and C), slow_hot (ss, 1.62 V, 85 C, high R and C) and fast_hot (ff, 1.98 V, 85 C,
+low R and C), over the conditions that a row lists (for example RF at 2.40, 2.44 and
+2.48 GHz) and over its mismatch samples. Typical is the tt value. Where a row has several
+values at tt, the range is given with what varies. A stretch row is printed and gates
+nothing. A row shown as not measured has no bench yet.
+
+.. include:: datasheet_rows.rst
+
+Gain and image rejection across the band
+----------------------------------------
+
+.. figure:: plot_gain_irr.png
+
+   Conversion gain (the lower of I and Q) and image rejection against RF frequency at
+   the four corners, 8 MHz test IF. Made by ``make plot-gain-irr`` from the rx runs of
+   ``make gain-irr`` (filter extracted, other blocks schematic). Dashed lines are the
+   specification's limits.
+
+Gain changes by at most 1.2 dB across the band at any corner. Image rejection is
+lowest at slow_hot, where the filter's I-to-Q error is largest, and falls by less than
+2 dB towards the top of the band at every corner. The figures at each point are
+listed in ``doc/gain_irr.rst``.
+
+RF input
+--------
+
+.. figure:: plot_lna.png
+
+   S11 and noise figure of the LNA against frequency at the four corners, loaded by
+   both mixers' gm stages. Made by ``make plot-lna`` from ``make lna-curves``
+   (schematic). The noise figure is a .noise estimate. Grey marks 2.40 to 2.48 GHz.
+
+The match was set with 20 fF of wiring and the DC block's 40 fF bottom plate at RFIN,
+and with no pad or ESD device. The SoC's pad, ESD protection and routing add
+capacitance from RFIN to VSS. We swept an added capacitance from 0 to 300 fF in 50 fF
+steps at the four corners (``make pad-s11``, schematic, results in
+``doc/pad_s11.rst``).
+
+S11 stays under the specification's -8 dB at every corner up to 300 fF, the largest
+capacitance of the sweep. At the slow corners S11 first improves with added
+capacitance. fast_hot sets the limit, where S11 rises steadily from -16.2 dB with
+nothing added to -11.7 dB at 300 fF.
+
+Where more capacitance is expected, the match must be restored outside the macro.
+
+LO drive
+--------
+
+.. figure:: plot_lo_sweep.png
+
+   Conversion gain and image rejection at 2.44 GHz against the LO level at tt and
+   slow_hot. Made by ``make plot-lo-sweep`` from the rx runs of ``make lo-sweep``
+   (filter extracted, other blocks schematic). The grey line marks the nominal 8 dBm.
+
+Every row holds from 5 to 11 dBm. Below 6 dBm at tt and below 7 dBm at slow_hot the
+switch-gate LO amplitude falls under the 0.35 V that the buffers are designed for,
+although gain and image rejection still pass. The LO should therefore reach the pins
+at 7 dBm or more. The runs are listed in ``doc/lo_sweep.rst``.
+
+Wake-up
+-------
+
+CLK is started with EN's rise. A two-flop synchroniser releases EN's rise, and a
+counter then steps the receiver through its enables. Edges are the rising CLK edges
+after EN rises, numbered from 1, and the times below take edge n at n x 62.5 ns after
+EN. The counts are parameters of the sequencer's RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 36
+
+   * - Event
+     - CLK edge
+     - Time after EN
+     - Effect
+   * - bias_en rises
+     - 2
+     - 125 ns
+     - Bias mirrors and replicas start
+   * - rf_en rises
+     - 4
+     - 250 ns
+     - LNA, LO buffers, mixers and IF amplifiers start
+   * - SETTLE rises
+     - 8
+     - 500 ns
+     - IF coupling pole and LNA gate-bias resistor bypassed
+   * - SETTLE falls
+     - 12
+     - 750 ns
+     - Bypasses open
+   * - READY rises
+     - 24
+     - 1.5 us
+     - Bias within 1 % and IF outputs within 10 mV of their final DC
+
+In the wake testbench at tt (``make wake-trace``, results in ``doc/wake_trace.rst``)
+SETTLE is high from 501 to 751 ns after EN and READY rises at 1500.5 ns, each
+including the flops' clock-to-output delay. The wake rows are judged 1.5 us after EN
+against the values 12 us after EN.
+
+.. figure:: plot_wake.png
+
+   IF outputs (the mean of IFIP, IFIN, IFQP and IFQN), their distance from the value
+   5 us after EN with the specification's 10 mV dashed, and the supply current (IREF
+   excluded) after EN rises, tt, LO static. Grey is the SETTLE pulse and the dotted
+   line is READY. Made by ``make plot-wake`` from the wake run of ``make wake-trace``
+   (filter extracted, other blocks schematic, sequencer from cell netlists). Without
+   mismatch the differential outputs stay within 1 uV and are not shown.
+
+The IF outputs are not valid before READY. The wake rows were simulated with the LO
+static. The receiver testbenches start with the LO running and SETTLE closed for
+0.15 us, and a wake-up with the LO starting during the sequence was not simulated.
+
+Power-down
+----------
+
+EN low clears every flop of the sequencer at once, with or without CLK, so bias_en,
+rf_en, SETTLE and READY fall together and every bias branch opens. IREF is then shunted
+to VSS inside the macro. RST_N low clears the sequencer in the same way.
+
+The power-down current row of the table is taken 2 us after EN falls, with CLK and the
+LO stopped on EN's fall and IREF excluded. The SoC should stop CLK with EN, because a
+running clock adds the sequencer's switching current, which that row does not include.
+With EN low the IF outputs sit at VDD (1.8 V at tt in the wake record).
+
+Polyphase filter layout
+-----------------------
+
+.. figure:: ppf_layout.png
+
+   The drawn octet-phase polyphase filter, 261.6 by 111.6 um, 76 res_high_po units and
+   100 cap_mim_m3_1 units. Made by ``make layout-png`` from the layout script's own GDS.
+
+What was not simulated
+----------------------
+
+- No substrate path is modelled. The 2LO leakage figures include MOSFET junctions to
+  VSS but no substrate network, so coupling through the substrate to RFIN is not in
+  them.
+- Noise figures are .noise estimates of the LNA. ngspice has no periodic noise
+  analysis, so the mixers' noise is not in the LNA noise figure row.
+- Only the filter is drawn. Every other block is simulated from its schematic with
+  estimated wire and bottom-plate loads, and the filter's extraction is capacitance
+  only.
+- Coils and the transformer are lumped, with Q 15 at 2.44 GHz as a series resistance.
+- No pad, ESD device or bond wire is in any testbench, except the added capacitance
+  of the pad sweep.
+- Mismatch is covered by 8 fixed-seed samples at tt in sign-off, and by 50 samples at
+  tt and slow_hot in ``make mismatch`` (``doc/mismatch.rst``).
+- Linearity (compression and intercept points) and blocking were not simulated.
