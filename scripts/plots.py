@@ -32,22 +32,29 @@ def save(figure, path, target):
 
 
 # GAIN AND IMAGE REJECTION
-def gain_irr(folder, out, config):
+def gain_irr_panels(folder, runs, condition, x_of, config):
+    """Gain and image rejection of each run against one condition, with the limits dashed."""
     figure, (gain_axes, irr_axes) = plt.subplots(1, 2, figsize=(7.5, 3.0))
-    for corner in CORNERS:
+    for corner in runs:
         values = curves.read_values(pathlib.Path(folder) / corner / "spec" / "values.csv")
         for axes, row in ((gain_axes, "conversion_gain"), (irr_axes, "image_rejection")):
-            points = curves.by_corner(values, row, "frf").get(corner)
+            points = curves.by_corner(values, row, condition).get(corner)
             if not points:
                 raise curves.CurveError(f"{folder}/{corner}: no value of {row} at {corner}")
-            axes.plot([frequency / 1e9 for frequency, _ in points], [value for _, value in points],
-                      marker="o", markersize=3, color=COLOURS[corner], label=corner)
+            axes.plot([x_of(x) for x, _ in points], [value for _, value in points],
+                      marker="o", markersize=3, color=COLOURS.get(corner), label=corner)
     for axes, row, label in ((gain_axes, "conversion_gain", "Conversion gain (dB)"), (irr_axes, "image_rejection", "Image rejection (dB)")):
         limit_line(axes, config.rows[row])
-        axes.set_xlabel("RF (GHz)")
         axes.set_ylabel(label)
         axes.grid(alpha=0.3)
     gain_axes.legend(fontsize=7)
+    return figure, (gain_axes, irr_axes)
+
+
+def gain_irr(folder, out, config):
+    figure, panels = gain_irr_panels(folder, CORNERS, "frf", lambda frequency: frequency / 1e9, config)
+    for axes in panels:
+        axes.set_xlabel("RF (GHz)")
     save(figure, out, "plot-gain-irr")
 
 
@@ -104,25 +111,13 @@ def wake(folder, out, config):
 # LO SWEEP
 def lo_sweep(folder, out, config):
     nominal = sweeps.deck_parameter(RX_DECK, "lo_emf")
-    figure, (gain_axes, irr_axes) = plt.subplots(1, 2, figsize=(7.5, 3.0))
     runs = sorted(path.parent.parent.name for path in pathlib.Path(folder).glob("*/spec/values.csv"))
     if not runs:
         raise curves.CurveError(f"{folder}: no run of make lo-sweep")
-    for corner in runs:
-        values = curves.read_values(pathlib.Path(folder) / corner / "spec" / "values.csv")
-        for axes, row in ((gain_axes, "conversion_gain"), (irr_axes, "image_rejection")):
-            points = curves.by_corner(values, row, "lo_emf").get(corner)
-            if not points:
-                raise curves.CurveError(f"{folder}/{corner}: no value of {row} at {corner}")
-            axes.plot([curves.lo_dbm(emf, nominal) for emf, _ in points], [value for _, value in points],
-                      marker="o", markersize=3, color=COLOURS.get(corner), label=corner)
-    for axes, row, label in ((gain_axes, "conversion_gain", "Conversion gain (dB)"), (irr_axes, "image_rejection", "Image rejection (dB)")):
-        limit_line(axes, config.rows[row])
+    figure, panels = gain_irr_panels(folder, runs, "lo_emf", lambda emf: curves.lo_dbm(emf, nominal), config)
+    for axes in panels:
         axes.axvline(sweeps.NOMINAL_LO_DBM, color="grey", linewidth=0.8)
         axes.set_xlabel("LO, available in total (dBm)")
-        axes.set_ylabel(label)
-        axes.grid(alpha=0.3)
-    gain_axes.legend(fontsize=7)
     save(figure, out, "plot-lo-sweep")
 
 

@@ -60,6 +60,19 @@ module seq_bench;
     #((PERIOD * 1000 - phase_ps()) / 1000.0);
   endtask
 
+  task automatic wake_after(realtime delay);
+    align();
+    en = 1'b1;
+    clock_on = 1'b1;
+    #(delay);
+  endtask
+
+  task automatic run_and_sleep();
+    #(AWAKE * PERIOD);
+    en = 1'b0;
+    #(PERIOD);
+  endtask
+
   task automatic stay_stopped();
     repeat (ASLEEP) begin
       #(PERIOD);
@@ -139,25 +152,17 @@ module seq_bench;
     // and CLK running, and is released mid-low for a whole timeline.
     for (int length = 0; length <= LONGEST; length++)
       for (int phase = 0; phase < 3; phase++) begin
-        align();
-        en = 1'b1;
-        clock_on = 1'b1;
-        #(length * PERIOD + phase * QUARTER);
+        wake_after(length * PERIOD + phase * QUARTER);
         rst_n = 1'b0;
         align();
         #(3 * PERIOD);
         rst_n = 1'b1;
-        #(AWAKE * PERIOD);
-        en = 1'b0;
-        #(PERIOD);
+        run_and_sleep();
       end
 
     // RST_N LOW WITH CLK STOPPED
     for (int length = 0; length <= LONGEST; length++) begin
-      align();
-      en = 1'b1;
-      clock_on = 1'b1;
-      #(length * PERIOD);
+      wake_after(length * PERIOD);
       clock_on = 1'b0;
       #(PERIOD);
       rst_n = 1'b0;
@@ -174,16 +179,11 @@ module seq_bench;
     // EN LOW FOR A RUNT
     // The timeline must restart from the new rise.
     for (int length = 0; length <= LONGEST; length++) begin
-      align();
-      en = 1'b1;
-      clock_on = 1'b1;
-      #(length * PERIOD);
+      wake_after(length * PERIOD);
       en = 1'b0;
       #(RUNT);
       en = 1'b1;
-      #(AWAKE * PERIOD);
-      en = 1'b0;
-      #(PERIOD);
+      run_and_sleep();
     end
 
     #(PERIOD);

@@ -8,7 +8,7 @@ import types
 
 import numpy as np
 
-from . import sweeps
+from . import iq, sweeps
 
 LOCKED_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 WAKE_COLUMNS = ("time", "if_i", "if_q", "if_cm", "supply", "settle", "ready")
@@ -30,25 +30,9 @@ def run_folder(out, bench, where):
 def read_record(path, columns, least=16):
     """Rows of numbers from an ngspice wrdata file, with one rising scale column first."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise CurveError(f"{path}: can't read the record ({error.strerror})") from None
-    if len(lines) < least:
-        raise CurveError(f"{path}: {len(lines)} rows, fewer than {least}")
-    for number, words in enumerate(lines, 1):
-        if len(words) != columns:
-            raise CurveError(f"{path}: line {number} has {len(words)} columns, not {columns}")
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise CurveError(f"{path}: line {number} holds something that is not a number") from None
-        if not all(map(math.isfinite, numbers)):
-            raise CurveError(f"{path}: line {number} holds nan or inf")
-    data = np.array(lines, dtype=float)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise CurveError(f"{path}: the first column does not rise monotonically")
-    return data
+        return iq.read_record(path, columns, least)
+    except iq.RecordError as error:
+        raise CurveError(str(error)) from None
 
 
 def read_meta(path):

@@ -20,16 +20,7 @@ class DatasheetError(Exception):
 
 
 # CONFIGURATION
-@dataclasses.dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    min: float = None
-    max: float = None
-    unit: str = ""
-    about: str = ""
-    stretch: bool = False
-
+class Row(sweeps.Row):
     @property
     def bench(self):
         return self.figure.split(".", 1)[0]

@@ -27,15 +27,15 @@ class RecordError(ValueError):
     """A record that can't give a figure: missing, short, garbled or cut."""
 
 
-def read_record(path, columns):
-    """Rows of numbers from an ngspice wrdata file, checked for shape and time order."""
+def read_record(path, columns, least=MIN_POINTS):
+    """Rows of numbers from an ngspice wrdata file, checked for shape and a rising first column."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise RecordError(f"{path}: can't read the record ({error.strerror})") from None
-    if len(lines) < MIN_POINTS:
-        raise RecordError(f"{path}: {len(lines)} rows, fewer than {MIN_POINTS}")
+    if len(lines) < least:
+        raise RecordError(f"{path}: {len(lines)} rows, fewer than {least}")
     for number, words in enumerate(lines, 1):
         if len(words) != columns:
             raise RecordError(f"{path}: line {number} has {len(words)} columns, not {columns}")
@@ -47,7 +47,7 @@ def read_record(path, columns):
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: the record holds nan or inf")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not rise monotonically")
+        raise RecordError(f"{path}: the first column does not rise monotonically")
     return data
 
 

@@ -238,12 +238,7 @@ def main():
     found["cg_error_db"] = abs(found["gain_db"] - rx_gain)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in found.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures("model", found)
 
 
 if __name__ == "__main__":

@@ -64,9 +64,14 @@ def report(argv, name, stem, keys, compute):
     except iq.RecordError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    return print_figures(name, found)
+
+
+def print_figures(name, found):
+    """Print each figure as "name = value"; 1 and nothing more at the first that is not finite."""
     for figure, value in found.items():
         if not math.isfinite(value):
-            print(f"{name}: {figure} is {value}, which no record of a real receiver gives", file=sys.stderr)
+            print(f"{name}: {figure} is {value}, which no run of a real receiver gives", file=sys.stderr)
             return 1
         print(f"{figure} = {value:.6g}")
     return 0
