@@ -5,7 +5,8 @@ battery-powered IEEE 802.15.4 sensor nodes. It converts the 2.40 to 2.4835 GHz b
 low IF (2 MHz channel IF, 8 MHz test IF) with a top-LO sub-harmonic mixer, so its LO runs
 near 1.2 GHz and never sits at the RF frequency. An RC octet-phase polyphase filter makes
 the eight LO phases, and the four switches on each shared node cancel 2LO there. A small
-sequencer wakes the receiver from power-down in 1.5 us.
+sequencer wakes the receiver from power-down in 1.5 us. The integrator's view is in
+`doc/datasheet.rst`.
 
 ```
               lna                                   mixer (I)                       ifamp (I)
@@ -25,7 +26,9 @@ polyphase filter from its drawn layout, extracted by Magic with capacitance only
 every other block from its schematic, with junction areas and estimated wire and MIM
 bottom-plate loads. A figure is marked *filter extracted* where its bench holds the
 drawn filter and the other blocks as schematics, *extracted* where the bench holds the
-filter alone, and *schematic* where the bench holds no drawn block. The model does not exist yet. Typical is tt,
+filter alone, *schematic* where the bench holds no drawn block, and *model* where the
+figure comes from the Python model, whose parameters come from block simulations in the
+same bench and corner (filter extracted). Typical is tt,
 1.8 V, 27 C. The worst value is over the four locked corners (tt, slow_cold, slow_hot,
 fast_hot) and, where the row has them, the three RF frequencies.
 
