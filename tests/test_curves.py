@@ -151,15 +151,15 @@ def test_lo_level_of_no_drive_fails():
 
 # LOGGED FIGURES
 def test_logged_figures_take_the_last_print():
-    found = curves.logged_figures(CASES / "curves_wake_run.log", ["bias_error_pct", "if_error_mv"])
+    found = curves.logged_figures(CASES / "curves_wake_run.txt", ["bias_error_pct", "if_error_mv"])
     assert found == {"bias_error_pct": pytest.approx(0.090885600398), "if_error_mv": pytest.approx(0.157)}
 
 
 def test_figure_never_printed_fails():
     with pytest.raises(curves.CurveError, match="settle_ns is never printed"):
-        curves.logged_figures(CASES / "curves_wake_run.log", ["settle_ns"])
+        curves.logged_figures(CASES / "curves_wake_run.txt", ["settle_ns"])
 
 
 def test_garbled_figure_fails():
     with pytest.raises(curves.CurveError, match="'0.4x' is not a number"):
-        curves.logged_figures(CASES / "curves_wake_run.log", ["garbled_mv"])
+        curves.logged_figures(CASES / "curves_wake_run.txt", ["garbled_mv"])

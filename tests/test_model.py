@@ -230,18 +230,18 @@ def test_timeline_from_the_sequencer():
 
 # BROKEN INPUTS
 def test_block_figures_are_read():
-    figures = model.read_figures((CASES / "model_lna.log").read_text(), ["lna_gain", "lna_nf_db"], "lna")
+    figures = model.read_figures((CASES / "model_lna.txt").read_text(), ["lna_gain", "lna_nf_db"], "lna")
     assert figures == {"lna_gain": 8.45122, "lna_nf_db": 1.69249}
 
 
 def test_missing_block_figure_fails():
     with pytest.raises(model.ModelError, match="lna: the run printed no lna_nf_db"):
-        model.read_figures((CASES / "model_lna_missing.log").read_text(), ["lna_gain", "lna_nf_db"], "lna")
+        model.read_figures((CASES / "model_lna_missing.txt").read_text(), ["lna_gain", "lna_nf_db"], "lna")
 
 
 def test_garbled_block_figure_fails():
     with pytest.raises(model.ModelError, match="lna_gain = '8.45x22' is not a number"):
-        model.read_figures((CASES / "model_lna_garbled.log").read_text(), ["lna_gain", "lna_nf_db"], "lna")
+        model.read_figures((CASES / "model_lna_garbled.txt").read_text(), ["lna_gain", "lna_nf_db"], "lna")
 
 
 def test_missing_noise_listing_fails():
