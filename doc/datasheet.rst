@@ -144,7 +144,8 @@ the macro. The LO sweep below shows the margin for a weaker or stronger LO.
 Electrical characteristics
 --------------------------
 
-The table is generated from the last sign-off run of each configuration, so every
+The table is generated from the last sign-off run of each configuration (the clean-clone
+CI run of 2026-12-23), so every
 figure names the configuration and bench that produced it. Its view column says what
 was simulated:
 
@@ -167,6 +168,11 @@ values at tt, the range is given with what varies. A stretch row is printed and 
 nothing. A row shown as not measured has no bench yet.
 
 .. include:: datasheet_rows.rst
+
+The model also gives the noise figure of the whole receiver at 2.44 GHz, 9.8 dB at
+tt and 8.2 to 13.1 dB over the corners (``model`` bench of the same sign-off
+run). It is a Friis estimate whose mixer part comes from ``.noise`` with the switches
+held in one state, and no row judges it.
 
 Gain and image rejection across the band
 ----------------------------------------
@@ -300,8 +306,9 @@ What was not simulated
 - No substrate path is modelled. The 2LO leakage figures include MOSFET junctions to
   VSS but no substrate network, so coupling through the substrate to RFIN is not in
   them.
-- Noise figures are .noise estimates of the LNA. ngspice has no periodic noise
-  analysis, so the mixers' noise is not in the LNA noise figure row.
+- Noise figures are .noise estimates. ngspice has no periodic noise analysis, so the
+  mixers' noise is not in the LNA noise figure row, and the model's receiver noise
+  figure holds the mixers only as a held-switch estimate.
 - Only the filter is drawn. Every other block is simulated from its schematic with
   estimated wire and bottom-plate loads, and the filter's extraction is capacitance
   only.

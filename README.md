@@ -34,7 +34,7 @@ fast_hot) and, where the row has them, the three RF frequencies.
 
 | row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
-| conversion gain, 8 MHz test IF | at least 30 dB | 39.8 dB at 2.44 GHz | 35.6 dB, fast_hot 2.40 GHz | `rx` | filter extracted |
+| conversion gain, 8 MHz test IF | at least 30 dB | 39.8 dB at 2.44 GHz | 35.7 dB, fast_hot 2.40 GHz | `rx` | filter extracted |
 | image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.3 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
 | image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.0 dB, sample 1 | `rx`, tt, 2.44 GHz | filter extracted |
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -24.4 dB | -16.2 dB, fast_hot | `lna` | schematic |
@@ -47,10 +47,13 @@ fast_hot) and, where the row has them, the three RF frequencies.
 | 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.8 dB | 35.6 dB, fast_hot | `chain` | filter extracted |
 | IF amplifier phase margin | at least 45 deg | 81.8 deg | 79.4 deg, slow_cold | `loops` | schematic |
 | worst CMFB phase margin | at least 45 deg | 73.2 deg | 62.8 deg, slow_cold | `loops` | schematic |
-| 2LO leakage at RFIN (stretch) | at most -70 dBm | -139.5 dBm | -135.5 dBm, slow_hot | `leak` | filter extracted, no mismatch, no substrate path |
-| model against transistors | at most 1 dB | not built | | `model` | |
-| wake-up to 1 dB of final gain (stretch) | at most 2 us | not built | | `model` | |
-| sequencer bench, reset test, routing, slack | 0, 0, 0, at least 0 ns | not built | | `seq_bench`, `seq_reset`, `seq_flow` | |
+| 2LO leakage at RFIN (stretch) | at most -70 dBm | -139.4 dBm | -135.5 dBm, slow_hot | `leak` | filter extracted, no mismatch, no substrate path |
+| model against transistors, 2.44 GHz | at most 1 dB | 0.27 dB | 0.65 dB, slow_hot | `model` | model against rx, filter extracted |
+| wake-up to 1 dB of final gain (stretch) | at most 2 us | 1.70 us | 1.78 us, slow_hot | `model` | model |
+| sequencer bench failures | 0 | 0 | | `seq_bench` | RTL, Icarus |
+| sequencer outputs unknown after reset | 0 | 0 | | `seq_reset` | RTL, Icarus |
+| sequencer routing violations | 0 | 0 | | `seq_flow` | OpenROAD flow |
+| sequencer worst slack, slow and fast, 5 % derate | at least 0 ns | 0.202 ns (hold, fast) | | `seq_flow` | OpenROAD flow |
 
 The project adds rows for figures of the plan that the locked rows do not reach. The
 filter's own row runs in `signoff run signoff/ppf.toml`, on its extracted netlist alone
@@ -59,14 +62,15 @@ with the eight buffers as load.
 | project row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
 | filter I-to-Q error, loaded by the buffers | within 1.2 deg | -0.34 deg (LO 1.196 GHz) | -0.77 deg, slow_hot 1.236 GHz | `ppf` in `signoff/ppf.toml` | extracted |
-| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 40.9 dB at 2.40 GHz | `rx` | filter extracted |
+| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 41.0 dB at 2.40 GHz | `rx` | filter extracted |
 | image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 63.3 dB at 2.40 GHz | `rx` | filter extracted |
 | 2LO leakage at RFIN, 8 mismatch samples (stretch) | at most -70 dBm | | -131.0 dBm, sample 2 | `leak`, tt | filter extracted, no substrate path |
 | smallest switch-gate LO amplitude | at least 0.35 V | 0.43 V | 0.38 V, fast_hot | `lolevel` | filter extracted |
-| gate slope at the 45-degree crossings | at least 0.7 of linear | 0.87 | 0.80, slow_cold | `lolevel` | filter extracted |
+| gate slope at the 45-degree crossings | at least 0.7 of linear | 0.86 | 0.79, slow_cold | `lolevel` | filter extracted |
 | IF flatness, 1 to 10 MHz | at most 0.5 dB | 0.16 dB | 0.25 dB, fast_hot | `ifamp` | schematic |
 | settling time constant with SETTLE closed | at most 100 ns | 41 ns | 53 ns, slow_hot | `mixer` | schematic |
 | smallest gm pair Vds, LO static | at least 0.2 V | 0.45 V | 0.43 V, fast_hot | `mixer` | schematic |
+| conversion gain of the model, 2.44 GHz | at least 30 dB | 40.1 dB | 36.0 dB, fast_hot | `model` | model |
 
 signoff prints these rows as met "on the schematic" whenever any cell of the bench is
 still a schematic. Its notes name the cells simulated from their SPICE netlists (bias,
@@ -88,6 +92,73 @@ The drawn filter costs image rejection. The last `signoff run` on the filter's s
 before it was drawn, read 61.2 dB at tt and 36.4 dB on the worst of the eight mismatch
 samples, against 48.3 dB and 34.0 dB now, because the filter's I-to-Q error grew from
 -0.10 to -0.34 degrees at tt and to -0.77 degrees at slow_hot.
+
+## The model
+
+`weyquad/model.py` computes conversion gain, noise figure, image rejection and wake-up
+from block figures, and the `model` bench (`weyquad/model_bench.py`, decks in
+`benches/model/`) simulates those blocks at its own corner before it runs one rx at
+2.44 GHz to compare. The gain is the LNA's gain to the transformer secondary, times the
+mixer's conversion gain at the switch-gate amplitude that the filter and buffers
+deliver, times the IF amplifier's response at 8 MHz with its coupling pole. The split
+is at the mixer's output node, so the mixer's figure is taken loaded by the IF
+amplifier and the IF figure starts at that node (L1 in `doc/design_review.rst`).
+
+- The filter is the recursion of Syu, Meng and Wang, "A 2.4-GHz Low-Flicker-Noise CMOS
+  Sub-Harmonic Receiver" (Section II-C, equation (11), Appendix A), solved stage by
+  stage from the extracted netlist, each stage loaded by the next and the last by the
+  buffers' input admittance. Unit resistor and MIM admittances come from one unit each
+  in `.ac` at the LO. Wiring between stages that are not neighbours is folded into the
+  stages as y (1 - V_m / V_k) and iterated.
+- The mixer's gain is simulated at three gate amplitudes (0.85, 1 and 1.15 of the
+  expected one) in short transients and interpolated.
+- The noise figure is a Friis cascade of the LNA's `.noise` figure and the mixer and IF
+  amplifier's output noise referred to the secondary. The mixer's part is an estimate
+  from `.noise` with the switches held in one state, less the gm pair's flicker noise,
+  which the running switches move to 2LO. No row judges it.
+- Wake-up is the sequencer's timeline read from `rtl/seq.sv`, the bias settling of the
+  core from a transient on the sequencer's latest edges, and the decay of the step that
+  SETTLE's release leaves on the coupling capacitors.
+
+| corner | model gain | rx gain | cg_error_db | model image rejection | noise figure estimate | wake_1db_us | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 40.10 dB | 39.83 dB | 0.27 dB | 49.4 dB | 9.8 dB | 1.70 us | 132 s |
+| slow_cold | 42.01 dB | 41.52 dB | 0.49 dB | 44.7 dB | 8.2 dB | 1.70 us | 147 s |
+| slow_hot | 38.62 dB | 37.97 dB | 0.65 dB | 43.7 dB | 12.2 dB | 1.78 us | 143 s |
+| fast_hot | 35.97 dB | 35.88 dB | 0.09 dB | 55.9 dB | 13.1 dB | 1.60 us | 143 s |
+
+All from the `model` bench of the same `signoff run signoff/weyquad.toml`, filter
+extracted and the other blocks schematic. The model's switch-gate amplitude, the
+buffer's small-signal gain times the tap, reads 5 to 8 % above what rx measures, which
+is worth 0.2 to 0.3 dB of the gain error; buffer compression is the likely cause and
+has not been shown.
+
+## The sequencer
+
+`rtl/seq.sv` is checked by three benches with no corners:
+
+| bench | what it does | figure |
+|---|---|---|
+| `seq_bench` | Icarus, `tb/seq_bench.sv` against the reference timeline of `tb/seq_model.sv`: EN pulses of every length from 0 to 30 cycles rising in either half of the clock, EN falling on the edge where CLK stops and a period after (CLK then held for 32 cycles), RST_N low after 0 to 30 cycles in three phases, RST_N low with CLK stopped, EN dropping for 5 ns | failures = 0 in 39,618 comparisons |
+| `seq_reset` | Icarus, `tb/seq_reset.sv`: six sequencers powered up with undriven inputs, held clear by RST_N low or EN low with CLK running or stopped | unknown_outputs = 0 |
+| `seq_flow` | `weyquad/seqflow.py` runs the stock OpenROAD flow (`$FLOW_HOME`, sky130hd) on `flow/config.mk` and `flow/seq.sdc` in `build/flow`: CORNERS slow (ss, 1.60 V, -40 C, slower than ss at 100 C at that supply) and fast (ff, 1.95 V, -40 C), 16 MHz, 5 % early and late derates on cells and nets, HOLD_SLACK_MARGIN 0.1 ns | route_violations = 0, worst_slack_ns = 0.202 (hold at the fast corner; setup 20.2 ns) |
+
+The Liberty corners are the kit's nearest to the specified range: its slow library at
+1.60 V lies under the 1.62 V minimum, and its fast library at 1.95 V is 30 mV under the
+1.98 V maximum. The benches simulate the RTL. The gates that Yosys maps
+(`build/seq.spice`) are what the sleep and wake benches simulate in ngspice.
+
+## Planted faults
+
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy and whose row
+must then fail:
+
+| fault | slip | caught by |
+|---|---|---|
+| `fault_layout`, `signoff/ppf.toml` | the fourth resistor of every even split output drawn to its quad node instead of VSS | LVS |
+| `fault_circuit` | the IF coupling MIMs drawn a decade short (9.85 um for 98.5 um) | `if_flatness` |
+| `fault_circuit_model_s11`, `fault_circuit_model_gain` | the LNA's Cp drawn 85 um long for 8.5 um (about 1.5 pF for 0.15 pF) | `s11`, and `model_gain` (the model's own gain, at least 30 dB at every corner) |
+| `fault_logic` | the sequencer's output flops cleared on the clock edge instead of at once | `sequencer_bench` |
 
 ## The drawn filter
 
@@ -156,23 +227,34 @@ than hidden:
 The wiring costs about 2.9 dB of tap level against the schematic (`signoff sim
 signoff/ppf.toml ppf --corner tt` with the earlier 34 fF buffer feedback MIM: -16.9 dB
 extracted, -14.0 dB on the schematic), because coupling between nodes loads the filter
-as well as capacitance to VSS. The LO buffers' feedback MIM went from 34 to 20 fF to
-take that back at the switch gates. The design failure
-notes keep the steps.
+as well as capacitance to VSS. The LO buffers' feedback MIM went from 34 to 19 fF (2.95 um)
+to take that back at the switch gates. The design failure notes keep the steps.
 
 ## Runs outside CI
 
-Three make targets run sweeps that CI does not, each on the extracted filter, and
-write their results with the exact commands into a note in `doc/`:
+These make targets run sweeps that CI does not, each with the filter extracted where the
+bench holds it, and write their results with the exact commands into a note in `doc/`.
+Every run below was made with the buffer feedback MIM at 2.95 um.
 
 | target | what it runs | result | note |
 |---|---|---|---|
 | `make crossings` | the block benches, rx at 2.40 and 2.48 GHz and the filter at seven crossings of the ranges that no locked corner reaches | 105 figures met. The smallest switch-gate LO amplitude is 0.353 V at ff, 1.62 V, 85 C with typical R and C (limit 0.35 V) and the smallest crossing slope 0.709 at ss, 1.62 V, -40 C with low R and C (limit 0.7). Receiver gain at least 34.7 dB and image rejection at least 42.7 dB at every crossing; filter I-to-Q error within -0.82 degrees | `doc/crossings.rst` |
-| `make lo-sweep` | rx at 2.44 GHz at tt and slow_hot with the LO from 5 to 11 dBm | gain from 38.1 to 40.8 dB at tt and from 36.3 to 38.3 dB at slow_hot, image rejection 48.1 to 48.7 dB and 43.5 to 43.8 dB, every row met. The receiver's own switch-gate amplitude falls under 0.35 V below 6 dBm at tt and below 7 dBm at slow_hot, which no row judges there | `doc/lo_sweep.rst` |
-| `make mismatch` | rx on 50 mismatch samples at tt and at slow_hot, the corner with the least image-rejection margin | image rejection worst 31.92 dB, mean 43.85 dB, standard deviation 6.98 dB at tt, and worst 30.57 dB, mean 39.46 dB, standard deviation 4.97 dB at slow_hot. Gain worst 38.01 and 36.19 dB | `doc/mismatch.rst` |
+| `make lo-sweep` | rx at 2.44 GHz at tt and slow_hot with the LO from 5 to 11 dBm | gain from 38.2 to 40.9 dB at tt and from 36.4 to 38.3 dB at slow_hot, image rejection 48.1 to 48.9 dB and 43.5 to 43.8 dB, every row met. The receiver's own switch-gate amplitude falls under 0.35 V below 6 dBm at tt and below 7 dBm at slow_hot, which no row judges there | `doc/lo_sweep.rst` |
+| `make mismatch` | rx on 50 mismatch samples at tt and at slow_hot, the corner with the least image-rejection margin | image rejection worst 31.91 dB, mean 43.82 dB, standard deviation 6.96 dB at tt, and worst 30.59 dB, mean 39.48 dB, standard deviation 5.00 dB at slow_hot. Gain worst 38.06 and 36.23 dB | `doc/mismatch.rst` |
+| `make gain-irr` | rx at 2.40, 2.42, 2.44, 2.46 and 2.48 GHz at the four locked corners | 40 figures met, gain 35.7 to 42.0 dB, image rejection 43.3 to 58.1 dB | `doc/gain_irr.rst` |
+| `make lna-curves` | the LNA's S11 and noise figure from 2.30 to 2.60 GHz at the four locked corners (schematic) | 8 figures met | `doc/lna_curves.rst` |
+| `make pad-s11` | the LNA with 0 to 300 fF added from RFIN to VSS in 50 fF steps at the four locked corners (schematic) | 28 figures met; S11 at most -11.7 dB (fast_hot, 300 fF) | `doc/pad_s11.rst` |
+| `make wake-trace` | the wake bench at tt with its record kept | 2 figures met; SETTLE from 501 to 751 ns and READY at 1500.5 ns after EN | `doc/wake_trace.rst` |
+| `make flow` | the sequencer through the stock OpenROAD flow, as the `seq_flow` bench runs it | no routing violation, worst slack 0.202 ns (hold, fast corner) | build/flow |
 
-The crossing miss stays open in `signoff/pending`. The least image-rejection margin
-found anywhere is 2.6 dB (slow_hot, mismatch sample 26), above the 1 dB that would call
+`make plots` redraws the datasheet's plots in `doc/` from the records that `make
+gain-irr`, `make lna-curves`, `make wake-trace` and `make lo-sweep` leave in
+`build/sweeps`, and `make datasheet` regenerates the datasheet's table of rows
+(`doc/datasheet_rows.rst`) from the `spec/values.csv` that `signoff run` leaves in
+`build/signoff`.
+
+The least image-rejection margin found anywhere is 2.6 dB (slow_hot, mismatch sample
+26), above the 1 dB that would call
 for the phase trim of the plan, so the trim is not built.
 
 No substrate path is modelled. The 2LO leakage figures come from the extracted filter
@@ -222,10 +304,11 @@ loops bench breaks their loops for Tian's method. They carry no signal function.
 
 ## Set-up and tests
 
-The project needs ngspice, Yosys (with read_slang), Magic, netgen and KLayout, the
-sky130A kit in the folder that the environment's `PDK_ROOT` names, Python 3 with NumPy
-and pytest, a Python with the klayout module for the layout script (`PYTHON_EXE` where
-set, else `python3`), and `signoff`, the project's sign-off tool, on the path. `make`
+The project needs ngspice, Yosys (with read_slang), Magic, netgen, KLayout, Icarus
+Verilog and OpenROAD, the OpenROAD flow scripts in the folder that `FLOW_HOME` names,
+the sky130A kit in the folder that `PDK_ROOT` names, Python 3 with NumPy and pytest, a
+Python with the klayout module for the layout script (`PYTHON_EXE` where set, else
+`python3`), and `signoff`, the project's sign-off tool, on the path. `make`
 stops at once where `PDK_ROOT` is unset. On a fresh machine two commands do all set-up
 and checking:
 
@@ -237,12 +320,14 @@ make test     # builds everything, runs the unit tests and signoff run on each c
 `.ci/run` installs the Python packages (the klayout module from PyPI where the tools'
 own Python lacks it) and calls `make test`. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. While the rows in `signoff/pending` stay
-open, the verdict of `signoff/weyquad.toml` is SIGNOFF OPEN.
+open, the verdict of `signoff/weyquad.toml` is SIGNOFF OPEN. The list is empty now, and
+the last CI run ended SIGNOFF PASS on both configurations.
 
-`make layout-png` redraws `doc/ppf_layout.png`. `make crossings`, `make lo-sweep` and
-`make mismatch` run the sweeps above and rewrite their notes in `doc/`. The recorded
-runs took about 9 minutes with `SWEEP_JOBS=3`, 18 minutes with `SWEEP_JOBS=1` and 24
-minutes with `SWEEP_JOBS=8`, each note giving its own CPU and wall times.
+`make layout-png` redraws `doc/ppf_layout.png`. `make crossings`, `make lo-sweep`,
+`make mismatch`, `make gain-irr`, `make lna-curves`, `make pad-s11` and `make
+wake-trace` run the sweeps above and rewrite their notes in `doc/`. `make plots` needs
+matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Each note
+gives the CPU and wall times of its own run.
 
 ## Run times
 
@@ -263,12 +348,15 @@ before it was drawn, whose extracted netlist adds 179 capacitors. The plan allow
 | `lolevel` | 4 | 1.7 s |
 | `loops` | 4 | 0.9 s |
 | `ifamp` | 4, and 4 more for the planted IF coupling fault | 0.6 s |
-| `lna` | 4 | 0.4 s |
+| `lna` | 4, and 4 more for the planted Cp fault | 0.4 s |
+| `model`, rx included | 4, and 4 more for the planted Cp fault | 132 to 147 s (CPU time that the bench prints, its two ngspice processes together) |
+| `seq_bench`, `seq_reset` | 1 each, and `seq_bench` once more for the planted logic fault | under 1 s |
+| `seq_flow` | 1 | about 73 s on two threads |
 | `ppf`, in `signoff/ppf.toml` | 8 | 0.5 s |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 14 minutes 55 seconds of
-wall time and 114 CPU minutes on 8 cores on its last run (19 minutes 14 seconds and 148
-CPU minutes on the run before), against the plan's 30 minutes: the unit tests,
+The whole `.ci/run` on a clean clone with an empty HOME took 19 minutes 59 seconds of
+wall time on 8 cores on its last run, against the plan's 30 minutes: the unit tests,
 `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its layout
-fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 878 s).
+fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 1011 s,
+planted faults 172 s).
 `wake` takes the largest share, because its flops need steps of 0.25 ns for 14 us.
