@@ -144,10 +144,9 @@ the macro. The LO sweep below shows the margin for a weaker or stronger LO.
 Electrical characteristics
 --------------------------
 
-The table is generated from the last sign-off run of each configuration (the clean-clone
-CI run of 2026-12-23), so every
-figure names the configuration and bench that produced it. Its view column says what
-was simulated:
+The table is generated from the last sign-off run of each configuration (the
+clean-clone CI run of 2026-12-23), so every figure names the configuration and bench
+that produced it. Its view column says what was simulated:
 
 - *filter extracted, other blocks schematic*: a whole-receiver testbench (rx, chain,
   leak, sleep, wake, lolevel) with the polyphase filter extracted from its layout
