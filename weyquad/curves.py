@@ -162,12 +162,7 @@ def simulate(command, out):
 
 
 def runs_section(runs, target):
-    lines = [[f"``{shlex.join(run.command)}``", run.started.strftime("%Y-%m-%d %H:%M %Z"), sweeps.duration(run.cpu),
-              sweeps.duration(run.wall), str(run.simulations), str(run.returncode)] for run in runs]
-    return (sweeps.title("Runs", "-") + "\n"
-            + f"``make {target}`` ran ``{shlex.join(['python3', '-m', 'weyquad.curves', *sys.argv[1:]])}``. "
-            + "CPU time is that of signoff and every simulation it ran.\n\n"
-            + sweeps.table(["Command", "Started", "CPU time", "Wall time", "Simulations", "Exit"], lines))
+    return sweeps.runs_section(runs, target, "weyquad.curves")
 
 
 def header(text, target):

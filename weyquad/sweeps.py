@@ -376,7 +376,7 @@ def duration(seconds):
     return f"{seconds:.0f} s" if seconds < 600 else f"{seconds / 60:.1f} min"
 
 
-def runs_section(runs, target):
+def runs_section(runs, target, module="weyquad.sweeps"):
     lines = []
     for run in runs:
         netlists = [run.views()] if run.views() else sorted({value.netlist for value in run.values()}) or ["none recorded"]
@@ -384,7 +384,7 @@ def runs_section(runs, target):
         lines.append([f"``{shlex.join(run.command)}``", ", ".join(netlists), run.started.strftime("%Y-%m-%d %H:%M %Z"),
                       duration(run.cpu), duration(run.wall), str(run.simulations), each, str(run.returncode)])
     return (title("Runs", "-") + "\n"
-            + f"``make {target}`` ran ``{generator_command()}``, which made these runs of signoff sim. "
+            + f"``make {target}`` ran ``{generator_command(module)}``, which made these runs of signoff sim. "
             + "CPU time is that of signoff and every simulation it ran, and a non-zero exit means that a figure was missed or not measured.\n\n"
             + table(["Command", "Netlist", "Started", "CPU time", "Wall time", "Simulations", "CPU per simulation", "Exit"], lines))
 
@@ -398,8 +398,8 @@ def names(benches):
     return listing(f"``{name}``" for name in benches) or "not run"
 
 
-def generator_command():
-    return shlex.join(["python3", "-m", "weyquad.sweeps", *sys.argv[1:]])
+def generator_command(module="weyquad.sweeps"):
+    return shlex.join(["python3", "-m", module, *sys.argv[1:]])
 
 
 def tally(verdicts):
