@@ -354,9 +354,10 @@ before it was drawn, whose extracted netlist adds 179 capacitors. The plan allow
 | `seq_flow` | 1 | about 73 s on two threads |
 | `ppf`, in `signoff/ppf.toml` | 8 | 0.5 s |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 19 minutes 59 seconds of
-wall time on 8 cores on its last run, against the plan's 30 minutes: the unit tests,
+The whole `.ci/run` on a clean clone with an empty HOME took 18 minutes 1 second of
+wall time on 8 cores on its last run (19 minutes 59 seconds on the run before), against
+the plan's 30 minutes: the unit tests,
 `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its layout
-fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 1011 s,
-planted faults 172 s).
+fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 902 s,
+planted faults 166 s).
 `wake` takes the largest share, because its flops need steps of 0.25 ns for 14 us.
