@@ -6,6 +6,7 @@ Weyquad chain, 2.402 GHz to a 2 MHz IF
 .param rf_emf = 2e-3     $ -50 dBm available from 50 ohm
 .param lo_emf = 1.12     $ 8 dBm available in total from the two legs
 .param t_settle = 0.15u
+.param lg = 0           $ high gain
 .param t_start = 0.35u
 .param t_stop = 0.85u    $ one whole 2 MHz period
 .csparam fif = {fif}

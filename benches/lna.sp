@@ -4,6 +4,7 @@ LNA input match, gain to the transformer secondary and noise figure
 vsupply VDD 0 {vdd}
 venable EN 0 {vdd}
 vsettle SETTLE 0 0
+vlg LG 0 0
 
 * RF SOURCE
 * The source resistor is noiseless, so the noise figure is 10*log10(1 + inoise^2/(4*k*290*50)) with
@@ -11,7 +12,7 @@ vsettle SETTLE 0 0
 vrf SOURCE 0 dc 0 ac 1
 rsource SOURCE RFIN 50 noisy=0
 
-xlna RFIN OUTP OUTN VB VCT SETTLE EN VDD 0 lna
+xlna RFIN OUTP OUTN VB VCT SETTLE LG EN VDD 0 lna
 
 * BIAS
 * VB and VCT come from the bias block, fed with IREF from its own supply.
@@ -29,7 +30,7 @@ xmqn SWITCH OUTN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=
 * SLEEPING COPY
 * A second LNA with EN low and its bias lines at VSS, for the power-down leakage.
 vsleep VDDSLEEP 0 {vdd}
-xsleep SLEEPIN SLEEPP SLEEPN 0 0 0 0 VDDSLEEP 0 lna
+xsleep SLEEPIN SLEEPP SLEEPN 0 0 0 0 0 VDDSLEEP 0 lna
 rsleep SLEEPIN 0 50
 
 .control

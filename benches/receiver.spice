@@ -1,5 +1,5 @@
 * The receiver core in its bench: supplies, sources through their own impedances, IF loads.
-* A deck that includes it sets frf, flo, rf_emf, lo_emf and t_settle first.
+* A deck that includes it sets frf, flo, rf_emf, lo_emf, t_settle and lg first.
 
 .include ../cells/rxcore.spice
 
@@ -22,6 +22,8 @@ rlon lonsource lon 50
 ven en 0 {vdd}
 vsettle settlesource 0 pwl(0 {vdd} {t_settle} {vdd} {t_settle + 1n} 0)
 rsettle settlesource settle 1k
+vlg lgsource 0 {lg * vdd}
+rlg lgsource lg 1k
 
 * IF LOADS
 rloadi ifip ifin 10k
@@ -29,4 +31,4 @@ cloadi ifip ifin 2p
 rloadq ifqp ifqn 10k
 cloadq ifqp ifqn 2p
 
-xdut rfin lop lon ifip ifin ifqp ifqn iref en en settle vdd vdd vdd vdd vdd vdd vdd 0 rxcore
+xdut rfin lop lon ifip ifin ifqp ifqn iref en en settle lg vdd vdd vdd vdd vdd vdd vdd 0 rxcore

@@ -4,6 +4,7 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 .param cycles = 30              $ awake long enough for READY
 .param t_off = 2u                       $ EN falls with a falling CLK edge
 .param t_en = {t_off - (cycles - 0.5) * period}
+.param lg = 0                   $ high gain
 .param t_read = 4u                      $ 2 us after EN falls
 .csparam t_read = {t_read}
 .csparam t_ready = {t_off - 10n}
@@ -37,6 +38,8 @@ ven ensource 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_off} {vdd} {t_off + 1n} 0)
 ren ensource en 100
 vrst rstsource 0 {vdd}
 rrst rstsource rst_n 100
+vlg lgsource 0 {lg * vdd}
+rlg lgsource lg 1k
 
 * IF LOADS
 rloadi ifip ifin 10k
@@ -44,7 +47,7 @@ cloadi ifip ifin 2p
 rloadq ifqp ifqn 10k
 cloadq ifqp ifqn 2p
 
-xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en ready vdd 0 weyquad
+xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en lg ready vdd 0 weyquad
 
 .save i(vdd) v(ready) v(en)
 

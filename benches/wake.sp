@@ -54,7 +54,10 @@ rtie_bias bias_en high 1e12
 rtie_rf rf_en high 1e12
 rtie_settle settle 0 1e12
 
-xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
+vlg lgsource 0 0
+rlg lgsource lg 1k
+
+xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle lg vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
 
 * IF LOADS
 rloadi ifip ifin 10k

@@ -1,4 +1,4 @@
-.subckt lna RFIN OUTP OUTN VB VCT SETTLE EN VDD VSS
+.subckt lna RFIN OUTP OUTN VB VCT SETTLE LG EN VDD VSS
 
 * INPUT MATCH
 * Lg, Ls and Cp follow the power-constrained simultaneous noise and impedance match with Q 15 coils

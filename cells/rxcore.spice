@@ -1,4 +1,4 @@
-.subckt rxcore RFIN LOP LON IFIP IFIN IFQP IFQN IREF BIAS_EN RF_EN SETTLE VDDBIAS VDDLNA VDDLO VDDMIXI VDDMIXQ VDDIFI VDDIFQ VSS
+.subckt rxcore RFIN LOP LON IFIP IFIN IFQP IFQN IREF BIAS_EN RF_EN SETTLE LG VDDBIAS VDDLNA VDDLO VDDMIXI VDDMIXQ VDDIFI VDDIFQ VSS
 * Each block has its own supply pin so that benches can read its current. The
 * macro ties them together at its VDD pad.
 
@@ -6,7 +6,7 @@
 xbias IREF BIAS_EN vb vct vlo vcm ibuf vbp VDDBIAS VSS bias
 
 * RF PATH
-xlna RFIN rfp rfn vb vct SETTLE RF_EN VDDLNA VSS lna
+xlna RFIN rfp rfn vb vct SETTLE LG RF_EN VDDLNA VSS lna
 crfp rfp VSS 15f  $ wire estimate, 150 um from the secondary to four gm gates
 crfn rfn VSS 15f  $ wire estimate
 

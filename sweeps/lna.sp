@@ -7,6 +7,7 @@ LNA input match and noise figure against frequency, with pad capacitance added a
 vsupply VDD 0 {vdd}
 venable EN 0 {vdd}
 vsettle SETTLE 0 0
+vlg LG 0 0
 
 * RF SOURCE
 * The source resistor is noiseless, so the noise figure is 10*log10(1 + inoise^2/(4*k*290*50)) with
@@ -16,7 +17,7 @@ rsource SOURCE RFIN 50 noisy=0
 * The pad stands outside the macro, so it is an ideal capacitor like the IF loads.
 cpad RFIN 0 {cpad}
 
-xlna RFIN OUTP OUTN VB VCT SETTLE EN VDD 0 lna
+xlna RFIN OUTP OUTN VB VCT SETTLE LG EN VDD 0 lna
 
 * BIAS
 vbiassupply VDDBIAS 0 {vdd}

@@ -3,6 +3,7 @@ Weyquad model, LNA gain to the transformer secondary and noise figure at frf
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 vsettle settle 0 0
+vlg lg 0 0
 vref ref 0 {vdd}
 iref ref iref 10u
 xbias iref en vb vct vlo vcm ibuf vbp ref 0 bias
@@ -12,7 +13,7 @@ xbias iref en vb vct vlo vcm ibuf vbp ref 0 bias
 * inoise referred to the source EMF.
 vrf source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
-xlna rfin outp outn vb vct settle en vdd 0 lna
+xlna rfin outp outn vb vct settle lg en vdd 0 lna
 
 * MIXER GM LOAD
 * Both mixers' gm devices, with their drains held where the switch nodes sit, as in the LNA testbench.

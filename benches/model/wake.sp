@@ -26,7 +26,10 @@ rrfen rfsource rf_en 100
 vsettle settlesource 0 pwl(0 0 {t_settle_on} 0 {t_settle_on + 1n} {vdd} {t_settle_off} {vdd} {t_settle_off + 1n} 0)
 rsettle settlesource settle 100
 
-xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
+vlg lgsource 0 0
+rlg lgsource lg 1k
+
+xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle lg vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
 
 * IF LOADS
 rloadi ifip ifin 10k
