@@ -29,6 +29,8 @@ MISMATCH_SAMPLES ?= 50
 MISMATCH_CORNER  ?= slow_hot
 MISMATCH_SEED    ?= 0
 MISMATCH_FRF     ?= 2.44e9
+COMPRESSION_CORNERS ?= tt slow_cold fast_hot
+COMPRESSION_DBM  ?= -50 -45 -40 -35 -30 -25 -20 -15 -10
 
 # DATASHEET
 VALUES_DIR       ?= build/signoff
@@ -44,7 +46,8 @@ PLOTS            ?= $(PYTHON) scripts/plots.py
 export TMPDIR := /tmp
 
 .PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch flow \
-        datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep
+        datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep \
+        compression plot-compression
 
 all: rx
 
@@ -116,6 +119,11 @@ mismatch:
 	$(SWEEPS) --out build/sweeps/mismatch --doc doc/mismatch.rst mismatch --corners tt $(MISMATCH_CORNER) \
 	  --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) --frf $(MISMATCH_FRF)
 
+# Both gain modes against input level, and the switch point that follows
+compression: build
+	$(PYTHON) -m weyquad.compression --signoff $(SIGNOFF) -j $(SWEEP_JOBS) --out build/sweeps/compression \
+	  --doc doc/compression.rst --corners $(COMPRESSION_CORNERS) --dbm $(COMPRESSION_DBM)
+
 # DATASHEET
 # The row table comes from the values.csv that signoff run leaves for each configuration.
 datasheet:
@@ -136,7 +144,7 @@ wake-trace: build
 
 # PLOTS
 # These read the records that the targets above and make lo-sweep leave in build/sweeps.
-plots: plot-gain-irr plot-lna plot-wake plot-lo-sweep
+plots: plot-gain-irr plot-lna plot-wake plot-lo-sweep plot-compression
 
 plot-gain-irr:
 	$(PLOTS) gain-irr build/sweeps/gain_irr doc/plot_gain_irr.png
@@ -149,6 +157,9 @@ plot-wake:
 
 plot-lo-sweep:
 	$(PLOTS) lo-sweep build/sweeps/lo_sweep doc/plot_lo_sweep.png
+
+plot-compression:
+	$(PLOTS) compression build/sweeps/compression doc/plot_compression.png
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it.
-They worked concrete cases by hand and reported only faults that they could show.
-The table keeps each finding, its severity, what was done about it and the run that
-covers it. Severity is *block* (the design cannot work as planned), *row* (a row of
+The plan (Weyquad architecture) was read against the specification in separate
+reviews that had no part in writing it. Each review worked concrete cases by
+calculation, with no circuit simulated, and reported only faults that it could show
+with a failing case. The table keeps each finding, its severity, what was done about it
+and the run that covers it. Severity is *block* (the design cannot work as planned), *row* (a row of
 the specification is lost) or *margin* (a row passes with too little margin at some
 corner).
 
@@ -127,8 +128,8 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification, by hand and with no simulation,
-found six more cases. Each was then checked with the shortest run that shows it.
+A second review of the plan and the specification, worked by calculation with no
+simulation, found six more cases. Each was then checked with the shortest run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +203,8 @@ found six more cases. Each was then checked with the shortest run that shows it.
 Third review: layout, model, logic and faults
 ---------------------------------------------
 
-One reader who had no part in the plan took its sections on the layout, the model, the
-sequencer and the planted faults.
+A third review, by calculation and with no part in the plan, took its sections on the
+layout, the model, the sequencer and the planted faults.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from weyquad import curves, sweeps  # noqa: E402
+from weyquad import compression, curves, sweeps  # noqa: E402
 
 CORNERS = curves.LOCKED_CORNERS
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:orange", "fast_hot": "tab:red"}
@@ -121,16 +121,44 @@ def lo_sweep(folder, out, config):
     save(figure, out, "plot-lo-sweep")
 
 
+# GAIN AGAINST INPUT LEVEL
+def compression_curves(folder, out, config):
+    runs = sorted(path.parent.parent.name for path in pathlib.Path(folder).glob("*/spec/values.csv"))
+    if not runs:
+        raise curves.CurveError(f"{folder}: no run of make compression")
+    figure, (gain_axes, irr_axes) = plt.subplots(1, 2, figsize=(7.5, 3.0))
+    for corner in runs:
+        table = compression.curves(curves.read_values(pathlib.Path(folder) / corner / "spec" / "values.csv"), corner)
+        for mode, style in ((0, "-"), (1, "--")):
+            points = table.get(mode)
+            if not points:
+                raise curves.CurveError(f"{folder}/{corner}: no {compression.MODES[mode]} run")
+            label = f"{corner}, {compression.MODES[mode]}"
+            gain_axes.plot([dbm for dbm, _, _ in points], [gain for _, gain, _ in points], style, marker="o",
+                           markersize=3, color=COLOURS.get(corner), label=label)
+            irr_axes.plot([dbm for dbm, _, _ in points], [irr for _, _, irr in points], style, marker="o",
+                          markersize=3, color=COLOURS.get(corner))
+    limit_line(irr_axes, config.rows["image_rejection"])
+    gain_axes.set_ylabel("Conversion gain (dB)")
+    irr_axes.set_ylabel("Image rejection (dB)")
+    for axes in (gain_axes, irr_axes):
+        axes.set_xlabel("RF input, available (dBm)")
+        axes.grid(alpha=0.3)
+    gain_axes.legend(fontsize=6)
+    save(figure, out, "plot-compression")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/plots.py")
-    parser.add_argument("plot", choices=["gain-irr", "lna", "wake", "lo-sweep"])
+    parser.add_argument("plot", choices=["gain-irr", "lna", "wake", "lo-sweep", "compression"])
     parser.add_argument("folder", help="the --out folder of the run that made the records")
     parser.add_argument("png")
     parser.add_argument("--config", default="sweeps/datasheet.toml")
     args = parser.parse_args(argv)
     try:
         config = sweeps.load_config(args.config)
-        {"gain-irr": gain_irr, "lna": lna, "wake": wake, "lo-sweep": lo_sweep}[args.plot](args.folder, args.png, config)
+        {"gain-irr": gain_irr, "lna": lna, "wake": wake, "lo-sweep": lo_sweep,
+         "compression": compression_curves}[args.plot](args.folder, args.png, config)
     except (curves.CurveError, sweeps.SweepError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
