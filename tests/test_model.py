@@ -167,26 +167,80 @@ def test_lower_of_i_and_q_in_both_orders():
     assert first["iq_gain_db"] == pytest.approx(-second["iq_gain_db"])
 
 
-def blocks_with_taps(amplitude_i, amplitude_q, phase_error_deg=0.5):
+LO_EMF = 1.12
+FREQUENCIES = np.logspace(5, 7.5, 30)
+
+
+def if_fit(gain, coupling=1e3):
+    response = gain * (1j * FREQUENCIES / coupling) / (1 + 1j * FREQUENCIES / coupling) / (1 + 1j * FREQUENCIES / 1e12)
+    return model.fit_if_response(FREQUENCIES, response)
+
+
+def blocks_with_taps(amplitude_i, amplitude_q, phase_error_deg=0.5, if_i=2.0, if_q=2.0):
+    """Taps at 1 V of LO EMF; the bench's LO EMF of 1.12 V scales them."""
     step = math.radians(phase_error_deg) / 2
     taps = [(amplitude_i if k % 2 == 0 else amplitude_q) * np.exp(1j * (k * math.pi / 4 - (step if k % 2 else 0)))
             for k in range(8)]
-    frequencies = np.logspace(5, 7.5, 30)
-    flat = 2.0 * (1j * frequencies / 1e3) / (1 + 1j * frequencies / 1e3) / (1 + 1j * frequencies / 1e12)
-    return {"lna_gain": 10.0, "lna_nf_db": 2.0, "taps": taps, "lo_emf": 1.0, "buffer_gain": 2.0,
+    return {"lna_gain": 10.0, "lna_gain_low": 1.0, "lna_nf_db": 2.0, "lna_nf_low_db": 6.0,
+            "taps": taps, "lo_emf": LO_EMF, "buffer_gain": 2.0,
             "mixer_points": [(0.3, 3.0), (0.4, 4.0), (0.5, 5.0)],
-            "if_node": model.fit_if_response(frequencies, flat), "if_trans": model.fit_if_response(frequencies, flat),
-            "fif": FIF, "mixer_noise": 1e-7, "timeline": {"SETTLE_OFF": 12}, "bias_settled": 1e-6,
-            "cap_open": 1.0, "cap_closed": 1.0}
+            "if_node_i": if_fit(if_i), "if_node_q": if_fit(if_q), "if_trans": if_fit(3e3, coupling=1e6),
+            "fif": FIF, "mixer_noise": 1e-7, "mixer_noise_ch": 1e-7,
+            "timeline": {"SETTLE_OFF": 12}, "bias_settled": 1e-6, "cap_open": 1.0, "cap_closed": 1.0}
 
 
-@pytest.mark.parametrize("taps, lower", [((0.2, 0.18), "q"), ((0.18, 0.2), "i")])
-def test_model_gain_takes_the_lower_chain(taps, lower):
-    found = model.evaluate(blocks_with_taps(*taps))
-    # 10 (LNA) x 10 x gate amplitude (mixer) x 2 (IF), gate amplitude = 2 x tap
-    assert found["gain_db"] == pytest.approx(db(10 * 10 * 0.36 * 2), abs=1e-6)
+def chain_gain(tap, if_gain):
+    """10 (LNA) x 10 x gate amplitude (mixer) x the IF gain, gate amplitude = 2 x 1.12 x tap."""
+    return 10 * 10 * 2 * LO_EMF * tap * if_gain
+
+
+@pytest.mark.parametrize("taps, if_gains, lower", [
+    ((0.2, 0.18), (2.0, 2.0), "q"),
+    ((0.18, 0.2), (2.0, 2.0), "i"),
+    ((0.2, 0.18), (2.0, 2.5), "i"),
+    ((0.2, 0.18), (2.5, 2.0), "q"),
+])
+def test_model_gain_takes_the_lower_chain(taps, if_gains, lower):
+    found = model.evaluate(blocks_with_taps(*taps, if_i=if_gains[0], if_q=if_gains[1]))
+    gain_i, gain_q = chain_gain(taps[0], if_gains[0]), chain_gain(taps[1], if_gains[1])
+    assert found["gain_i_db"] == pytest.approx(db(gain_i), abs=1e-6)
+    assert found["gain_q_db"] == pytest.approx(db(gain_q), abs=1e-6)
+    assert found["gain_db"] == pytest.approx(db(min(gain_i, gain_q)), abs=1e-6)
     assert found[f"gain_{lower}_db"] == pytest.approx(found["gain_db"])
-    assert found["irr_db"] == pytest.approx(model.iq_figures(0.2, 0.18, 0.5)["irr_db"], abs=1e-6)
+    assert found["irr_db"] == pytest.approx(model.iq_figures(gain_i, gain_q, 0.5)["irr_db"], abs=1e-6)
+
+
+def test_low_gain_takes_the_lna_step_alone():
+    found = model.evaluate(blocks_with_taps(0.2, 0.18, if_i=2.0, if_q=2.5))
+    assert found["low_gain_db"] == pytest.approx(db(chain_gain(0.2, 2.0) / 10), abs=1e-6)
+    assert found["gain_db"] - found["low_gain_db"] == pytest.approx(20, abs=1e-6)
+    assert found["lna_low_gain_db"] == pytest.approx(0, abs=1e-9)
+
+
+def test_conversion_follows_the_transimpedance():
+    # A coupling pole at 1 MHz: |H(2 MHz)| / |H(8 MHz)| = (2 / sqrt(5)) / (8 / sqrt(65)).
+    ratio = (2 / math.sqrt(5)) / (8 / math.sqrt(65))
+    assert model.conversion_at(if_fit(3e3, coupling=1e6), 2e6, 8e6, 1.0) == pytest.approx(ratio, rel=1e-6)
+
+
+def test_noise_figure_at_both_ifs():
+    blocks = blocks_with_taps(0.2, 0.2, if_i=2.0, if_q=2.5)
+    source = math.sqrt(4 * model.BOLTZMANN * model.NOISE_KELVIN * model.SOURCE_OHMS)
+    conversion = 10 * 2 * LO_EMF * 0.2 * 2.0                       # mixer and I chain's IF gain
+    ratio = (2 / math.sqrt(5)) / (8 / math.sqrt(65))
+    # Referred to the source EMF (LNA gain 10, half of it from the EMF) each equals the source noise.
+    blocks["mixer_noise"] = source * 5 * conversion
+    blocks["mixer_noise_ch"] = source * 5 * conversion * ratio
+    found = model.evaluate(blocks)
+    both = 10 * math.log10(10 ** 0.2 + 1)
+    assert found["nf_db"] == pytest.approx(both, abs=1e-6)
+    assert found["nf_2mhz_db"] == pytest.approx(both, abs=1e-6)
+    # In low gain the LNA gives 20 dB less, so the same noise counts 100 times.
+    assert found["low_gain_nf_db"] == pytest.approx(10 * math.log10(10 ** 0.6 + 100), abs=1e-6)
+
+    # The 8 MHz density read at 2 MHz, where the conversion is lower, counts 1 / ratio^2 times.
+    blocks["mixer_noise_ch"] = blocks["mixer_noise"]
+    assert model.evaluate(blocks)["nf_2mhz_db"] == pytest.approx(10 * math.log10(10 ** 0.2 + 1 / ratio**2), abs=1e-6)
 
 
 def test_tap_phase_error_sign():

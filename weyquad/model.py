@@ -13,6 +13,7 @@ CLOCK_PERIOD = 62.5e-9     # 16 MHz
 SYNC_EDGES = 2             # bias_en leaves the synchroniser on the second edge
 ONE_DB = 1 - 10 ** (-1 / 20)
 TAPS = 8
+CHANNEL_IF = 2e6
 
 
 class ModelError(ValueError):
@@ -424,32 +425,57 @@ def iq_figures(gain_i, gain_q, phase_error_deg):
             "iq_phase_deg": phase_error_deg, "iq_gain_db": 20 * math.log10(gain_q / gain_i)}
 
 
+def conversion_at(if_trans, frequency, reference, conversion):
+    """Conversion gain at another IF, from the one taken at reference.
+
+    The mixer's IF current reaches the output through the transimpedance, so the gain
+    scales with it, the mixer's own output pole and the coupling pole included.
+    """
+    return conversion * abs(if_response(if_trans, frequency) / if_response(if_trans, reference))
+
+
 def evaluate(blocks):
     """Every figure of the model from its block figures.
 
-    blocks holds: lna_gain, lna_nf_db (at frf); taps (the filter's eight tap phasors at 1 V of LO
-    EMF) and lo_emf; buffer_gain (tap to switch gate); mixer_points ((gate amplitude, gain)
-    pairs, RF at the gm gates to the mixer's own output node, loaded by the IF amplifier);
-    if_node (coefficients of the IF amplifier's response from the mixer's output node) and fif;
-    mixer_noise; and for the wake-up, timeline, bias_settled, cap_closed, cap_open and
-    if_trans (coefficients of the transimpedance from the mixer's own current).
+    blocks holds: lna_gain, lna_gain_low, lna_nf_db, lna_nf_low_db (at frf, LG low and high);
+    taps (the filter's eight tap phasors at 1 V of LO EMF) and lo_emf; buffer_gain (tap to
+    switch gate); mixer_points ((gate amplitude, gain) pairs, RF at the gm gates to the mixer's
+    own output node, loaded by the IF amplifier); if_node_i and if_node_q (coefficients of each
+    chain's IF amplifier response from the mixer's output node) and fif; mixer_noise and
+    mixer_noise_ch (held-LO output noise at fif and at CHANNEL_IF); and for the
+    wake-up, timeline, bias_settled, cap_closed, cap_open and if_trans (coefficients of the
+    transimpedance from the mixer's own current).
+
+    LG switches the LNA alone, so the mixer and IF figures serve both modes.
     """
     taps = tap_errors([tap * blocks["lo_emf"] for tap in blocks["taps"]])
     gate_i = taps["amplitude_i"] * abs(blocks["buffer_gain"])
     gate_q = taps["amplitude_q"] * abs(blocks["buffer_gain"])
     mixer_i = mixer_gain_at(blocks["mixer_points"], gate_i)
     mixer_q = mixer_gain_at(blocks["mixer_points"], gate_q)
-    if_gain = abs(if_response(blocks["if_node"], blocks["fif"]))
+    if_i = abs(if_response(blocks["if_node_i"], blocks["fif"]))
+    if_q = abs(if_response(blocks["if_node_q"], blocks["fif"]))
 
-    found = iq_figures(blocks["lna_gain"] * mixer_i * if_gain, blocks["lna_gain"] * mixer_q * if_gain,
+    found = iq_figures(blocks["lna_gain"] * mixer_i * if_i, blocks["lna_gain"] * mixer_q * if_q,
                        taps["phase_error_deg"])
+    low = iq_figures(blocks["lna_gain_low"] * mixer_i * if_i, blocks["lna_gain_low"] * mixer_q * if_q,
+                     taps["phase_error_deg"])
     found.update({"tap_i_v": taps["amplitude_i"], "tap_q_v": taps["amplitude_q"],
                   "gate_i_v": gate_i, "gate_q_v": gate_q,
                   "lna_gain_db": 20 * math.log10(blocks["lna_gain"]),
+                  "lna_low_gain_db": 20 * math.log10(blocks["lna_gain_low"]),
                   "mixer_gain_db": 20 * math.log10(min(mixer_i, mixer_q)),
-                  "if_gain_db": 20 * math.log10(if_gain)})
-    found["nf_db"] = noise_figure_db(blocks["lna_nf_db"], blocks["lna_gain"], blocks["mixer_noise"],
-                                     mixer_i * if_gain)
+                  "if_gain_db": 20 * math.log10(min(if_i, if_q)),
+                  "low_gain_db": low["gain_db"]})
+
+    # held-switch .noise estimate: ngspice has no periodic noise analysis
+    conversion = mixer_i * if_i
+    conversion_ch = conversion_at(blocks["if_trans"], CHANNEL_IF, blocks["fif"], conversion)
+    found["nf_db"] = noise_figure_db(blocks["lna_nf_db"], blocks["lna_gain"], blocks["mixer_noise"], conversion)
+    found["nf_2mhz_db"] = noise_figure_db(blocks["lna_nf_db"], blocks["lna_gain"], blocks["mixer_noise_ch"],
+                                          conversion_ch)
+    found["low_gain_nf_db"] = noise_figure_db(blocks["lna_nf_low_db"], blocks["lna_gain_low"],
+                                              blocks["mixer_noise"], conversion)
 
     _, pole = coupling_pole(blocks["if_trans"])
     tau = 1 / (2 * math.pi * pole)

@@ -95,8 +95,33 @@ def buffer(folder):
 
 
 def lna(folder):
-    run = write_deck(folder, "lna", [("frf", FRF)])
-    return model.read_figures(simulate(run), ["lna_gain", "lna_nf_db"], "lna")
+    """LNA gain and noise figure, LG low and then high."""
+    run = write_deck(folder, "lna", [("frf", FRF), ("supply", "{vdd}")])
+    return model.read_figures(simulate(run), ["lna_gain", "lna_nf_db", "lna_gain_low", "lna_nf_low_db"], "lna")
+
+
+def gate_amplitude(differential_0, differential_90):
+    """One switch gate's LO amplitude from the two antiphase pairs' phasors.
+
+    Each pair's difference swings twice one gate's amplitude, so the mean of the two fits is halved.
+    """
+    return (abs(differential_0) + abs(differential_90)) / 4
+
+
+def mixer_point(data):
+    """(gate amplitude, gain) of one mixer record: time, then gate 0-180, gate 90-270, RF at
+    the gm gates and the mixer's output, each differential and each after its own time column."""
+    time = data[:, 0]
+    fit = lambda column, frequency: iq.fit_tone(time, data[:, column], frequency, *MIXER_WINDOW)[0]
+    try:
+        gate = gate_amplitude(fit(1, FLO), fit(3, FLO))
+        rf = abs(fit(5, FRF))
+        output = abs(fit(7, FIF))
+    except iq.RecordError as error:
+        raise model.ModelError(f"mixer: {error}") from None
+    if rf == 0 or gate == 0:
+        raise model.ModelError("mixer: no RF reached the gm gates or no LO the switch gates")
+    return gate, output / rf
 
 
 def mixer(folder, buffer_figures, gate_expected, rf_amplitude):
@@ -108,7 +133,7 @@ def mixer(folder, buffer_figures, gate_expected, rf_amplitude):
     series_c = -1 / (omega * source.imag)
     emf_per_gate = abs(1 + source * buffer_figures["load"])
     emfs = [gate_expected * spread * emf_per_gate for spread in GATE_SPREAD]
-    params = [("frf", FRF), ("fif", FIF), ("flo", FLO), ("rf_amp", rf_amplitude),
+    params = [("frf", FRF), ("fif", FIF), ("fch", model.CHANNEL_IF), ("flo", FLO), ("rf_amp", rf_amplitude),
               ("lo_r", source.real), ("lo_c", series_c), ("lo_hold", gate_expected), ("lo_hold_neg", -gate_expected),
               ("supply", "{vdd}"), ("t_save", MIXER_WINDOW[0] - 1e-9), ("t_stop", MIXER_WINDOW[1])]
     params += [(f"lo_emf{level}", emf) for level, emf in enumerate(emfs, 1)]
@@ -118,18 +143,11 @@ def mixer(folder, buffer_figures, gate_expected, rf_amplitude):
 
     points = []
     for level in range(1, len(emfs) + 1):
-        data = read_columns(run / f"mixer{level}.txt", 8, "mixer")
-        time = data[:, 0]
-        fit = lambda column, frequency: iq.fit_tone(time, data[:, column], frequency, *MIXER_WINDOW)[0]
+        record = run / f"mixer{level}.txt"
         try:
-            gate = (abs(fit(1, FLO)) + abs(fit(3, FLO))) / 4
-            rf = abs(fit(5, FRF))
-            output = abs(fit(7, FIF))
-        except iq.RecordError as error:
-            raise model.ModelError(f"mixer: {run / f'mixer{level}.txt'}: {error}") from None
-        if rf == 0:
-            raise model.ModelError("mixer: no RF reached the gm gates")
-        points.append((gate, output / rf))
+            points.append(mixer_point(read_columns(record, 8, "mixer")))
+        except model.ModelError as error:
+            raise model.ModelError(f"{record}: {error}") from None
 
     data = read_columns(run / "ifac.txt", 6, "mixer")
     frequency = data[:, 0]
@@ -144,7 +162,8 @@ def mixer(folder, buffer_figures, gate_expected, rf_amplitude):
     return {"mixer_points": points, "if_node": if_node, "if_trans": if_trans,
             "cap_open": model.complex_figure(figures, "cap_open"),
             "cap_closed": model.complex_figure(figures, "cap_closed"),
-            "mixer_noise": model.held_noise(model.read_text(run / "noise.txt", "mixer"), GM_PAIR)}
+            "mixer_noise": model.held_noise(model.read_text(run / "noise.txt", "mixer"), GM_PAIR),
+            "mixer_noise_ch": model.held_noise(model.read_text(run / "noise_ch.txt", "mixer"), GM_PAIR)}
 
 
 def bias_settling(folder, timeline):
@@ -154,37 +173,65 @@ def bias_settling(folder, timeline):
              "t_settle_off": model.edge_time(timeline["SETTLE_OFF"]), "t_end": BIAS_END}
     run = write_deck(folder, "wake", list(edges.items()), includes=[ROOT / "cells" / "rxcore.spice"])
     simulate(run)
-    data = read_columns(run / "bias.txt", 22, "wake")
+    return settling_time(read_columns(run / "bias.txt", 22, "wake"))
+
+
+def settling_time(data, tolerance=BIAS_TOLERANCE):
+    """Latest time after which every quantity stays within tolerance of its last value.
+
+    data holds pairs of columns, time and value, as wrdata writes them. A quantity still moving
+    at the end reads as settled against its own last value, so the last quarter of the record
+    must stay inside.
+    """
+    if data.shape[1] < 2 or data.shape[1] % 2:
+        raise model.ModelError(f"wake: {data.shape[1]} columns are not time and value pairs")
     time = data[:, 0]
+    latest = time[0] + 0.75 * (time[-1] - time[0])
     settled = 0.0
-    for column in range(1, 22, 2):
+    for column in range(1, data.shape[1], 2):
         value = data[:, column]
         final = value[-1]
         if final == 0:
-            raise model.ModelError(f"wake: quantity {column // 2 + 1} of bias.txt ends at zero")
-        outside = np.nonzero(np.abs(value / final - 1) > BIAS_TOLERANCE)[0]
-        if len(outside) and outside[-1] + 1 < len(time):
+            raise model.ModelError(f"wake: quantity {column // 2 + 1} ends at zero")
+        outside = np.nonzero(np.abs(value / final - 1) > tolerance)[0]
+        if len(outside) and time[outside[-1] + 1] > latest:
+            raise model.ModelError(f"wake: quantity {column // 2 + 1} has not settled {time[-1] - latest:g} s "
+                                   f"before the end of the record")
+        if len(outside):
             settled = max(settled, time[outside[-1] + 1])
-        elif len(outside):
-            raise model.ModelError(f"wake: quantity {column // 2 + 1} of bias.txt has not settled at the end")
     return settled
 
 
 # TRANSISTOR RECEIVER
-def receiver_deck(folder):
-    """benches/rx.sp at its default frf behind the corner's header and cells."""
-    text = model.read_text(ROOT / "benches" / "rx.sp", "rx").splitlines()
+LG_LINE = re.compile(r"^\.param\s+lg\s*=", re.IGNORECASE)
+
+
+def receiver_text(text, benches, header, netlist, low_gain):
+    """benches/rx.sp behind the corner's header and cells, its includes made absolute and LG set."""
+    lines = text.splitlines()
     include = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
     body = []
-    for line in text[1:]:
+    modes = 0
+    for line in lines[1:]:
         match = include.match(line)
         if match and not pathlib.Path(match.group(1)).is_absolute():
-            line = f".include {(ROOT / 'benches' / match.group(1)).resolve()}"
+            line = f".include {(pathlib.Path(benches) / match.group(1)).resolve()}"
+        if LG_LINE.match(line):
+            line = f".param lg = {int(low_gain)}"
+            modes += 1
         body.append(line)
-    run = folder / "rx"
+    if modes != 1:
+        raise model.ModelError(f"rx: the deck sets lg {modes} times, not once")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def receiver_deck(folder, low_gain):
+    """benches/rx.sp at its default frf, in high or low gain."""
+    run = folder / ("rx_low_gain" if low_gain else "rx")
     run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text("\n".join([text[0], f".include {os.environ['SIGNOFF_HEADER']}",
-                                           f".include {os.environ['SIGNOFF_NETLIST']}"] + body) + "\n")
+    text = receiver_text(model.read_text(ROOT / "benches" / "rx.sp", "rx"), ROOT / "benches",
+                         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], low_gain)
+    (run / "run.sp").write_text(text)
     return run
 
 
@@ -193,7 +240,17 @@ def receiver_gain(run, process, log):
     try:
         return post.figures(run / "if.txt", post.read_meta(run / "if.meta"))["gain_db"]
     except iq.RecordError as error:
-        raise model.ModelError(f"rx: {error}") from None
+        raise model.ModelError(f"{run.name}: {error}") from None
+
+
+def agreement(found, rx_gain, rx_low_gain):
+    """The model's gain in each mode against the transistor receiver's, in dB."""
+    for name, value in (("rx_gain_db", rx_gain), ("rx_low_gain_db", rx_low_gain),
+                        ("gain_db", found.get("gain_db")), ("low_gain_db", found.get("low_gain_db"))):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise model.ModelError(f"agreement: {name} is {value!r}, not a gain in dB")
+    return {"rx_gain_db": rx_gain, "cg_error_db": abs(found["gain_db"] - rx_gain),
+            "rx_low_gain_db": rx_low_gain, "low_gain_error_db": abs(found["low_gain_db"] - rx_low_gain)}
 
 
 # MODEL
@@ -203,9 +260,16 @@ def main():
             print(f"model: {name} is not set; run this bench through signoff", file=sys.stderr)
             return 1
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    rx_run = receiver_deck(folder)
-    rx = start(rx_run)
+
+    # Both receiver runs go side by side first, and the block simulations follow in the slot
+    # that the first one frees, so one corner of the bench never holds more than two ngspice runs.
+    started = []
     try:
+        for low_gain in (False, True):
+            run = receiver_deck(folder, low_gain)
+            started.append((run, *start(run)))
+        rx_gain = receiver_gain(*started[0])
+
         netlist = model.read_filter(model.read_text(os.environ["SIGNOFF_NETLIST"], "netlist"))
         timeline = model.read_timeline(model.read_text(ROOT / "rtl" / "seq.sv", "seq"))
 
@@ -222,20 +286,22 @@ def main():
         gate_expected = LO_EMF * abs(buffer_figures["gain"]) * (expected["amplitude_i"] + expected["amplitude_q"]) / 2
         rf_amplitude = lna_figures["lna_gain"] * RF_EMF / 2
 
+        # Both chains are instances of the one mixer and IF amplifier, so one deck serves I and Q.
         blocks = mixer(folder, buffer_figures, gate_expected, rf_amplitude)
+        blocks["if_node_i"] = blocks["if_node_q"] = blocks.pop("if_node")
         blocks.update(lna_figures)
         blocks.update({"taps": taps, "lo_emf": LO_EMF, "buffer_gain": buffer_figures["gain"], "fif": FIF,
                        "timeline": timeline, "bias_settled": bias_settling(folder, timeline)})
         found = model.evaluate(blocks)
-        rx_gain = receiver_gain(rx_run, *rx)
+        found.update(agreement(found, rx_gain, receiver_gain(*started[1])))
     except (model.ModelError, BenchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
-        if rx[0].poll() is None:
-            rx[0].kill()
+        for _, process, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
         return 1
 
-    found["rx_gain_db"] = rx_gain
-    found["cg_error_db"] = abs(found["gain_db"] - rx_gain)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_s"] = usage.ru_utime + usage.ru_stime
     return post.print_figures("model", found)

@@ -1,4 +1,4 @@
-Weyquad model, LNA gain to the transformer secondary and noise figure at frf
+Weyquad model, LNA gain to the transformer secondary and noise figure at frf, high and low gain
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
@@ -26,6 +26,7 @@ xmqn switch outn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=
 .control
 set num_threads=1
 
+* HIGH GAIN
 * Gain is the differential secondary voltage over the available voltage, half the EMF.
 ac lin 1 $&frf $&frf
 let lna_gain = abs(2 * (v(outp) - v(outn)))
@@ -34,5 +35,15 @@ echo "lna_gain = $&lna_gain"
 noise v(outp,outn) vrf lin 1 $&frf $&frf
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 echo "lna_nf_db = $&nf_db"
+
+* LOW GAIN
+alter vlg dc = $&supply
+ac lin 1 $&frf $&frf
+let lna_gain_low = abs(2 * (v(outp) - v(outn)))
+echo "lna_gain_low = $&lna_gain_low"
+
+noise v(outp,outn) vrf lin 1 $&frf $&frf
+let nf_low_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+echo "lna_nf_low_db = $&nf_low_db"
 .endc
 .end

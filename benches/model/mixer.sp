@@ -1,7 +1,8 @@
 Weyquad model, mixer conversion against gate amplitude, IF amplifier response and mixer noise
 
-* The bench sets frf, flo, fif, rf_amp (differential EMF at the gm gates), lo_r and lo_c (the
-* buffer's output impedance as a series pair), the three LO EMFs, lo_hold and the record window.
+* The bench sets frf, flo, fif, fch (the channel IF), rf_amp (differential EMF at the gm
+* gates), lo_r and lo_c (the buffer's output impedance as a series pair), the three LO EMFs,
+* lo_hold and the record window.
 
 vddb vddb 0 {vdd}
 vddm vddm 0 {vdd}
@@ -88,6 +89,8 @@ alter vhold0 dc = $&lo_hold
 alter vhold180 dc = $&lo_hold_neg
 noise v(ifp,ifn) isig lin 1 $&fif $&fif 1
 print all > noise.txt
+noise v(ifp,ifn) isig lin 1 $&fch $&fch 1
+print all > noise_ch.txt
 alter vhold0 dc = 0
 alter vhold180 dc = 0
 
