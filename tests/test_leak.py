@@ -1,10 +1,12 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from weyquad import iq, leak
 
+CASES = pathlib.Path(__file__).parent / "cases"
 FLO = 1.216e9
 META = {"flo": FLO, "start": 0.25e-6, "stop": 0.5e-6}
 
@@ -42,3 +44,10 @@ def test_missing_record_fails(tmp_path, capsys):
     (tmp_path / "rfin.meta").write_text("flo 1.216e9 start 2.5e-07 stop 5e-07\n")
     assert leak.main([str(tmp_path)]) == 1
     assert "can't read" in capsys.readouterr().err
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / "rfin.txt").write_text((CASES / "leak_garbled.txt").read_text())
+    (tmp_path / "rfin.meta").write_text("flo 1.216e9 start 2.5e-07 stop 5e-07\n")
+    assert leak.main([str(tmp_path)]) == 1
+    assert "line 251 holds something that is not a number" in capsys.readouterr().err

@@ -50,6 +50,12 @@ def test_worst_of_a_window_is_nearest_either_bar(config, numbers):
     assert sweeps.worst(values, config.rows["iq_error"]).value == -1.1
 
 
+@pytest.mark.parametrize("numbers", [[-0.3, 1.1, 0.2], [1.1, 0.2, -0.3]])
+def test_worst_of_a_window_need_not_be_the_smallest(config, numbers):
+    values = [sweeps.Value("iq_error", "tt", value, "deg", "schematic") for value in numbers]
+    assert sweeps.worst(values, config.rows["iq_error"]).value == 1.1
+
+
 def test_unbounded_row_is_not_judged(config):
     with pytest.raises(sweeps.SweepError, match="no limit"):
         config.rows["conversion_gain_samples"].margin(40.0)
