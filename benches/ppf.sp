@@ -75,7 +75,12 @@ echo "buffers_ma = $&buffers_ma"
 echo "sleep_na = $&sleep_na"
 let f = v(LOFREQUENCY)*1e9
 
+echo "flo $&f" > taps.meta
 ac lin 1 $&f $&f
+
+* TAP PHASORS
+* weyquad.taps takes the I-to-Q error from them, with the model's sign.
+wrdata taps.txt v(PH0) v(PH1) v(PH2) v(PH3) v(PH4) v(PH5) v(PH6) v(PH7)
 
 * TAP PHASES AND AMPLITUDES
 * Each tap's error is its phase against PH0 less k x 45 degrees, wrapped to +-180.
@@ -89,10 +94,7 @@ foreach k 0 1 2 3 4 5 6 7
   let gate[$k] = mag(v(LO$k))/mag(v(PH$k))
 end
 
-* I-TO-Q ERROR, Q GROUP AGAINST I GROUP
-let i_group = (error[0]+error[2]+error[4]+error[6])/4
-let q_group = (error[1]+error[3]+error[5]+error[7])/4
-let iq_error_deg = 2*(q_group-i_group)
+* I AND Q GROUPS
 let i_amplitude = (amplitude[0]+amplitude[2]+amplitude[4]+amplitude[6])/4
 let q_amplitude = (amplitude[1]+amplitude[3]+amplitude[5]+amplitude[7])/4
 let iq_gain_db = 20*log10(q_amplitude/i_amplitude)
@@ -115,7 +117,6 @@ let zin = 50*v(LOP)/(1-v(LOP))
 let zin_real_ohm = real(zin)
 let zin_imag_ohm = imag(zin)
 
-echo "iq_error_deg = $&iq_error_deg"
 echo "iq_gain_db = $&iq_gain_db"
 echo "tap_gain_db = $&tap_gain_db"
 echo "adjacent_error_deg = $&adjacent_error_deg"
