@@ -179,6 +179,39 @@ def ghz(value):
     return f"{value / 1e9:.2f}"
 
 
+# OPENINGS
+def gain_irr_opening(frequencies, corners, gain, irr):
+    return (f"``make gain-irr`` runs the receiver testbench (rx) at "
+            f"{', '.join(ghz(float(text)) for text in frequencies.split(','))} GHz "
+            f"at {sweeps.listing(corners)}, each corner at its own temperature, without mismatch. "
+            "The filter is simulated from its extracted layout and the other blocks from their schematics. "
+            f"Gain is judged by conversion_gain ({gain.limit}) and image rejection by image_rejection ({irr.limit}), "
+            "which bind at 2.40, 2.44 and 2.48 GHz and are used for comparison in between.\n\n")
+
+
+def lna_curves_opening(corners, s11, noise):
+    return ("``make lna-curves`` runs ``sweeps/lna.sp``, the LNA testbench's circuit on its schematic with both "
+            f"mixers' gm stages as load, at {sweeps.listing(corners)}, and writes S11 and the noise figure from "
+            "2.30 to 2.60 GHz in 5 MHz steps. "
+            "The noise figure is a .noise estimate. The worst value from 2.40 to 2.48 GHz is judged by "
+            f"s11 ({s11.limit}) and lna_noise_figure ({noise.limit}).\n\n")
+
+
+def pad_s11_opening(corners, s11):
+    return ("The LNA schematic holds 20 fF of wire and the DC block's 40 fF bottom plate at RFIN, but no pad or ESD device. "
+            "``make pad-s11`` adds a capacitor from RFIN to VSS in ``sweeps/lna.sp`` and gives the worst S11 "
+            f"from 2.40 to 2.48 GHz at {sweeps.listing(corners)}, judged by s11 ({s11.limit}).\n\n")
+
+
+def wake_trace_opening():
+    return ("``make wake-trace`` runs the wake testbench at tt without mismatch. The deck writes the differential "
+            "IF outputs, their common mode, the supply current (IREF excluded) and the sequencer's SETTLE and READY "
+            "from 0.25 us before EN rises to 5 us after it. The filter is simulated from its extracted layout, "
+            "the other blocks from their schematics and the sequencer from the kit's cell netlists. "
+            "The two figures are read from the testbench's own log, because signoff sim at tt "
+            "alone declines to judge if_error_mv (its unit check) and leaves it out of values.csv.\n\n")
+
+
 # GAIN AND IMAGE REJECTION AGAINST FREQUENCY
 def gain_irr(args):
     config = sweeps.load_config(args.config)
@@ -205,11 +238,7 @@ def gain_irr(args):
                 results.append(cells[-1])
             lines.append(cells)
     text = (header("Gain and image rejection against RF frequency", "gain-irr")
-            + f"We run the receiver testbench (rx) at {', '.join(ghz(float(text)) for text in args.frf.split(','))} GHz "
-            + f"at {sweeps.listing(args.corners)}, each corner at its own temperature, without mismatch. "
-            + "The filter is simulated from its extracted layout and the other blocks from their schematics. "
-            + f"Gain is judged by conversion_gain ({gain.limit}) and image rejection by image_rejection ({irr.limit}), "
-            + "which bind at 2.40, 2.44 and 2.48 GHz and are used for comparison in between.\n\n"
+            + gain_irr_opening(args.frf, args.corners, gain, irr)
             + sweeps.title("Results", "-") + "\n"
             + f"{tally(results)}.\n\n"
             + sweeps.table(["Corner", "RF (GHz)", "Gain (dB)", "Gain result", "IRR (dB)", "IRR result"], lines) + "\n"
@@ -249,10 +278,7 @@ def lna_curves(args):
                 faults.append(str(error))
         lines.append(cells)
     text = (header("LNA input match and noise figure against frequency", "lna-curves")
-            + "We run ``sweeps/lna.sp``, the LNA testbench's circuit on its schematic with both mixers' gm stages as load, "
-            + f"at {sweeps.listing(args.corners)}, and write S11 and the noise figure from 2.30 to 2.60 GHz in 5 MHz steps. "
-            + "The noise figure is a .noise estimate. The worst value from 2.40 to 2.48 GHz is judged by "
-            + f"s11 ({s11.limit}) and lna_noise_figure ({noise.limit}).\n\n"
+            + lna_curves_opening(args.corners, s11, noise)
             + sweeps.title("Results", "-") + "\n" + f"{tally(results)}.\n\n"
             + sweeps.table(["Corner", "Worst S11 (dB)", "S11 result", "Worst NF (dB)", "NF result"], lines) + "\n"
             + failures(faults) + runs_section(runs, "lna-curves"))
@@ -302,9 +328,7 @@ def pad_s11(args):
         faults.append(str(error))
         finding = "The sweep is incomplete, so no largest capacitance is given."
     text = (header("S11 against pad capacitance at RFIN", "pad-s11")
-            + "The LNA schematic holds 20 fF of wire and the DC block's 40 fF bottom plate at RFIN, but no pad or ESD device. "
-            + f"We add a capacitor from RFIN to VSS in ``sweeps/lna.sp`` and give the worst S11 from 2.40 to 2.48 GHz "
-            + f"at {sweeps.listing(args.corners)}, judged by s11 ({s11.limit}).\n\n"
+            + pad_s11_opening(args.corners, s11)
             + sweeps.title("Results", "-") + "\n" + finding + "\n\n"
             + sweeps.table(["Added (fF)", *[f"{name} (dB)" for name in args.corners], "Result"], lines) + "\n"
             + failures(faults) + runs_section(runs, "pad-s11"))
@@ -334,12 +358,7 @@ def wake_trace(args):
     events = [[label, f"{timing[key] * 1e9:.1f}" if key in timing else "not measured"]
               for key, label in (("settle_on", "SETTLE rises"), ("settle_off", "SETTLE falls"), ("ready", "READY rises"))]
     text = (header("Wake-up transient", "wake-trace")
-            + "We run the wake testbench at tt without mismatch. The deck writes the differential IF outputs, their "
-            + "common mode, the supply current (IREF excluded) and the sequencer's SETTLE and READY from 0.25 us "
-            + "before EN rises to 5 us after it. The filter is simulated from its extracted layout, the other blocks "
-            + "from their schematics and the sequencer from the kit's cell netlists. "
-            + "The two figures are read from the testbench's own log, because signoff sim at tt "
-            + "alone declines to judge if_error_mv (its unit check) and leaves it out of values.csv.\n\n"
+            + wake_trace_opening()
             + sweeps.title("Results", "-") + "\n"
             + sweeps.table(["Row", "Value", "Limit", "Result"], lines) + "\n"
             + "Sequencer events, read at half the supply in the record:\n\n"
@@ -372,7 +391,7 @@ def finish(doc, text, results, faults):
     return 1 if faults or "NOT MEASURED" in results else 0
 
 
-def main(argv=None):
+def parse(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m weyquad.curves")
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("-j", dest="jobs", default="2")
@@ -394,7 +413,11 @@ def main(argv=None):
 
     targets.add_parser("wake-trace")
 
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv)
     try:
         return {"gain-irr": gain_irr, "lna-curves": lna_curves, "pad-s11": pad_s11, "wake-trace": wake_trace}[args.target](args)
     except (CurveError, sweeps.SweepError) as error:
