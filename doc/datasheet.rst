@@ -1,9 +1,11 @@
 Weyquad datasheet
 =================
 
-Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, delivered as a hard macro. It
-converts the 2.40 to 2.4835 GHz band to a low IF (2 MHz channel IF, 8 MHz test IF) for
-IEEE 802.15.4 sensor nodes. The mixers are top-LO sub-harmonic mixers, so the LO runs
+Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, to be delivered as a hard macro.
+So far only the polyphase filter is drawn. The other blocks, the coils and the top level
+with its LEF are not, so the macro does not exist yet as a layout. It converts the 2.40
+to 2.4835 GHz band to a low IF (2 MHz channel IF, 8 MHz test IF) for IEEE 802.15.4
+sensor nodes. The mixers are top-LO sub-harmonic mixers, so the LO runs
 near 1.2 GHz and never sits at the RF frequency. The SoC supplies the LO as a
 differential 1.2 GHz signal, a 10 uA reference current and a 16 MHz clock for the
 wake-up sequencer.
@@ -72,7 +74,7 @@ Pins
 
 For RF above twice the LO, IFI leads IFQ by 90 degrees, so the SoC forms I + jQ for the
 upper sideband. Inside the macro PHk leads PH0 by k x 45 degrees of LO. The I mixer takes
-the even phases and the Q mixer the odd ones on the same pins. Our image-rejection figure
+the even phases and the Q mixer the odd ones on the same pins. The image-rejection figure
 is taken with this sign fixed, so a receiver with I and Q swapped would read negative.
 
 Operating conditions
@@ -199,9 +201,8 @@ RF input
 
 The match was set with 20 fF of wiring and the DC block's 40 fF bottom plate at RFIN,
 and with no pad or ESD device. The SoC's pad, ESD protection and routing add
-capacitance from RFIN to VSS. We swept an added capacitance from 0 to 300 fF in 50 fF
-steps at the four corners (``make pad-s11``, schematic, results in
-``doc/pad_s11.rst``).
+capacitance from RFIN to VSS. ``make pad-s11`` sweeps an added capacitance from 0 to
+300 fF in 50 fF steps at the four corners (schematic, results in ``doc/pad_s11.rst``).
 
 S11 stays under the specification's -8 dB at every corner up to 300 fF, the largest
 capacitance of the sweep. At the slow corners S11 first improves with added

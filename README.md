@@ -1,7 +1,8 @@
 # Weyquad
 
-Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, delivered as a hard macro for
-battery-powered IEEE 802.15.4 sensor nodes. It converts the 2.40 to 2.4835 GHz band to a
+Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, to be delivered as a hard macro
+for battery-powered IEEE 802.15.4 sensor nodes. So far only the polyphase filter is drawn.
+The other blocks, the coils and the top level with its LEF are not. It converts the 2.40 to 2.4835 GHz band to a
 low IF (2 MHz channel IF, 8 MHz test IF) with a top-LO sub-harmonic mixer, so its LO runs
 near 1.2 GHz and never sits at the RF frequency. An RC octet-phase polyphase filter makes
 the eight LO phases, and the four switches on each shared node cancel 2LO there. A small
@@ -38,7 +39,7 @@ fast_hot) and, where the row has them, the three RF frequencies.
 | image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.3 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
 | image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.0 dB, sample 1 | `rx`, tt, 2.44 GHz | filter extracted |
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -24.4 dB | -16.2 dB, fast_hot | `lna` | schematic |
-| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.36 dB, slow_hot | `lna` | schematic, .noise estimate |
+| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.35 dB, slow_hot | `lna` | schematic, .noise estimate |
 | active power | at most 20 mW | 14.7 mW | | `chain` | filter extracted |
 | power-down current | at most 2 uA | 0.16 uA | 0.20 uA, fast_hot | `sleep` | filter extracted |
 | bias error 1.5 us after EN | at most 1 % | 0.09 % | 0.39 %, slow_hot | `wake` | filter extracted |
@@ -55,7 +56,8 @@ fast_hot) and, where the row has them, the three RF frequencies.
 | sequencer routing violations | 0 | 0 | | `seq_flow` | OpenROAD flow |
 | sequencer worst slack, slow and fast, 5 % derate | at least 0 ns | 0.202 ns (hold, fast) | | `seq_flow` | OpenROAD flow |
 
-The project adds rows for figures of the plan that the locked rows do not reach. The
+The project adds rows for figures of Weyquad architecture (Verification) that the locked
+rows do not reach. The
 filter's own row runs in `signoff run signoff/ppf.toml`, on its extracted netlist alone
 with the eight buffers as load.
 
@@ -77,9 +79,10 @@ still a schematic. Its notes name the cells simulated from their SPICE netlists 
 lna, lobuf, mixer, ifamp and the sequencer's gates), and ppf is not among them, so the
 filter in `rx`, `chain`, `leak`, `sleep`, `wake` and `lolevel` is the extracted one.
 
-Against the plan's budget at typical, from the same run:
+Against the gain and power budgets of Weyquad architecture (Budgets) at typical, from the
+same run:
 
-| figure | plan | measured | bench | view |
+| figure | budget | measured | bench | view |
 |---|---|---|---|---|
 | LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.5 dB | `lna` | schematic |
 | mixer, secondary to its output loaded by the IF amplifier | 14 dB | 15.0 dB | `mixer` | schematic |
@@ -166,7 +169,7 @@ must then fail:
 
 `layout/ppf.py` draws the filter from the schematic's units (76 res_high_po units of
 1.41 by 7.35 um, 100 cap_mim_m3_1 units of 5 by 5 um) by its own fixed pattern and
-reads no netlist. `signoff run signoff/ppf.toml` checks it: DRC in Magic's full rules
+reads no netlist. `signoff run signoff/ppf.toml` checks it: DRC in Magic's DRC deck
 and the kit's KLayout deck, LVS by Magic extraction and netgen, and the I-to-Q error of
 the extracted filter loaded by the eight LO buffers.
 
@@ -192,7 +195,7 @@ the extracted filter loaded by the eight LO buffers.
 | figure | value | run |
 |---|---|---|
 | size | 261.6 by 111.6 um (29,181 um2) | `signoff run signoff/ppf.toml` |
-| DRC, Magic and KLayout | no violation | `signoff run signoff/ppf.toml` |
+| DRC, Magic and KLayout | no violation in Magic's DRC deck (style drc(full)) and the kit's KLayout deck (`sky130A_mr.drc` with its front-end, back-end and off-grid rules). Not checked, as signoff's notes on the run say: antenna rules, which are not run, and density rules, which run only on cells marked for them (the filter is not) | `signoff run signoff/ppf.toml` |
 | LVS | 176 devices and 11 ports match | `signoff run signoff/ppf.toml` |
 | extracted wiring | 1389 fF | `signoff run signoff/ppf.toml` |
 | filter I-to-Q error, LO 1.196 and 1.236 GHz | -0.34 deg at tt (LO 1.196 GHz), worst -0.77 deg at slow_hot (1.236 GHz); limit within 1.2 deg | `signoff run signoff/ppf.toml`, extracted |
@@ -215,10 +218,10 @@ those to VSS):
 The Q taps carry 0.27 fF more than the I taps to VSS and 0.24 fF more in all, which
 is worth well under 0.1 degree.
 
-The layout departs from the plan in two ways, and both are written down here rather
-than hidden:
+The layout departs from Weyquad architecture (Layout of the polyphase filter) in two
+ways, and both are written down here rather than hidden:
 
-- It is 261.6 by 111.6 um against the plan's guide of about 80 by 140 um. The stage-2
+- It is 261.6 by 111.6 um against that section's guide of about 80 by 140 um. The stage-2
   band (34 resistor places and 28 two-high MIM columns) sets the width.
 - The MIM blocks have dummy columns at both ends, but a routing channel, not a dummy
   row, lies above and below each inner block. Only the top and bottom of the stack
@@ -255,7 +258,7 @@ gain-irr`, `make lna-curves`, `make wake-trace` and `make lo-sweep` leave in
 
 The least image-rejection margin found anywhere is 2.6 dB (slow_hot, mismatch sample
 26), above the 1 dB that would call
-for the phase trim of the plan, so the trim is not built.
+for the phase trim of Weyquad architecture (Budgets), so the trim is not built.
 
 No substrate path is modelled. The 2LO leakage figures come from the extracted filter
 and schematic blocks, with MOSFET junctions to VSS but no substrate network, so
@@ -356,7 +359,7 @@ before it was drawn, whose extracted netlist adds 179 capacitors. The plan allow
 
 The whole `.ci/run` on a clean clone with an empty HOME took 18 minutes 1 second of
 wall time on 8 cores on its last run (19 minutes 59 seconds on the run before), against
-the plan's 30 minutes: the unit tests,
+the specification's 30 minutes: the unit tests,
 `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its layout
 fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 902 s,
 planted faults 166 s).
