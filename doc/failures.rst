@@ -295,3 +295,30 @@ Flicker noise of the held gm pair
   that noise to 2LO, so the estimate leaves out the gm pair's flicker part (9.9 dB).
   The RF source resistors of the mixer's noise run are noiseless, because the
   source's noise is already counted in the LNA's figure.
+
+A settling check that could never fire
+  The bias settling read each quantity against its own last sample and was to fail
+  one that had not settled at the end of the record. The last sample is always
+  within 1 % of itself, so that branch never ran, and a quantity still drifting at
+  the end would have read as settled just before it. A test with a 2 us time
+  constant in the 4 us record showed it. A quantity must now stay within 1 % over
+  the last quarter of the record, or the bench fails.
+
+Filter bench
+------------
+
+I-to-Q error with the opposite sign to the model
+  The filter bench took the error as twice the Q group's mean tap phase less the I
+  group's, and read -0.34 degrees at tt (LO 1.196 GHz) and -0.77 degrees at
+  slow_hot (1.236 GHz), while the model, whose sign follows the receiver's own
+  measurement, read +0.36 degrees at tt for the same filter. A sign slip in either
+  would pass the symmetric 1.2-degree row. The deck now writes the tap phasors and
+  ``weyquad.taps`` takes the error with the model's own function. The same four
+  runs read +0.34, +0.39, +0.72 and +0.77 degrees.
+
+Meta file written from the wrong plot
+  The first deck echoed the LO frequency into ``taps.meta`` after the ``.ac`` run,
+  and ngspice stopped with "&f: no such variable", because the vector was made in the
+  operating-point plot and ``ac`` had made another plot current. The line now comes
+  before the ``.ac`` run. ngspice's echo gives the frequency to six digits, so the
+  post script matches it to the record's frequency within 1e-5.
