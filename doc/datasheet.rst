@@ -173,7 +173,10 @@ nothing. A row shown as not measured has no bench yet.
 The model also gives the noise figure of the whole receiver at 2.44 GHz, 9.8 dB at
 tt and 8.2 to 13.1 dB over the corners (``model`` bench of the same sign-off
 run). It is a Friis estimate whose mixer part comes from ``.noise`` with the switches
-held in one state, and no row judges it.
+held in one state, and no row judges it. At the 2 MHz channel IF, where the held
+switches' flicker noise rises to about three times its power at 8 MHz, the same estimate
+reads 10.3 dB at tt and 13.9 dB at fast_hot (``signoff sim signoff/weyquad.toml model``
+at those two corners, filter extracted, not yet run at the other two).
 
 Gain and image rejection across the band
 ----------------------------------------

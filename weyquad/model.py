@@ -437,12 +437,12 @@ def conversion_at(if_trans, frequency, reference, conversion):
 def evaluate(blocks):
     """Every figure of the model from its block figures.
 
-    blocks holds: lna_gain, lna_gain_low, lna_nf_db, lna_nf_low_db (at frf, LG low and high);
-    taps (the filter's eight tap phasors at 1 V of LO EMF) and lo_emf; buffer_gain (tap to
-    switch gate); mixer_points ((gate amplitude, gain) pairs, RF at the gm gates to the mixer's
-    own output node, loaded by the IF amplifier); if_node_i and if_node_q (coefficients of each
-    chain's IF amplifier response from the mixer's output node) and fif; mixer_noise and
-    mixer_noise_ch (held-LO output noise at fif and at CHANNEL_IF); and for the
+    blocks holds: lna_gain, lna_nf_db, lna_gain_low and lna_nf_low_db (at frf, the last two
+    with LG high); taps (the filter's eight tap phasors at 1 V of LO EMF) and lo_emf;
+    buffer_gain (tap to switch gate); mixer_points ((gate amplitude, gain) pairs, RF at the gm
+    gates to the mixer's own output node, loaded by the IF amplifier); if_node_i and if_node_q
+    (coefficients of each chain's IF amplifier response from the mixer's output node) and fif;
+    mixer_noise and mixer_noise_ch (held-LO output noise at fif and at CHANNEL_IF); and for the
     wake-up, timeline, bias_settled, cap_closed, cap_open and if_trans (coefficients of the
     transimpedance from the mixer's own current).
 
@@ -468,7 +468,7 @@ def evaluate(blocks):
                   "if_gain_db": 20 * math.log10(min(if_i, if_q)),
                   "low_gain_db": low["gain_db"]})
 
-    # held-switch .noise estimate: ngspice has no periodic noise analysis
+    # Held-switch .noise estimate, because ngspice has no periodic noise analysis.
     conversion = mixer_i * if_i
     conversion_ch = conversion_at(blocks["if_trans"], CHANNEL_IF, blocks["fif"], conversion)
     found["nf_db"] = noise_figure_db(blocks["lna_nf_db"], blocks["lna_gain"], blocks["mixer_noise"], conversion)
