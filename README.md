@@ -334,28 +334,31 @@ gives the CPU and wall times of its own run.
 
 ## Run times
 
-CPU time of one run of each bench at typical on one ngspice thread on this 8-core
-machine. The figures for `rx` come from the CPU time that `make mismatch` and
-`make crossings` recorded, the others from decks run alone on the schematic filter
-before it was drawn, whose extracted netlist adds 179 capacitors. The plan allows one
-`rx` run 4 CPU minutes.
+CPU time of each bench at typical on one ngspice thread, from `signoff sim
+signoff/weyquad.toml BENCH --corner tt --samples 0 -j 1` (`signoff/ppf.toml` for `ppf`),
+run one bench at a time on 2026-12-23 on this 8-core machine with the filter extracted,
+while other simulations shared it. The model bench ran as `signoff sim
+signoff/weyquad.toml model --corner tt --samples 0 -j 2`, and at fast_hot. Each figure
+is the user and system time of the whole command and every process it started, so it
+includes about a second of signoff's own work, which is most of the short benches'
+figures. Weyquad architecture (Budgets) allows one `rx` run 4 CPU minutes.
 
-| bench | runs in a whole sign-off | CPU time of one run |
+| bench | runs in a whole sign-off | CPU time of the command at tt |
 |---|---|---|
-| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 70 to 79 s |
-| `chain` | 4 | 118 s |
-| `leak` | 12 (4 corners, 8 mismatch samples) | 76 s |
-| `sleep` | 4 | 76 s |
-| `wake` | 12 (4 corners, 8 mismatch samples) | 197 s (194 s for a mismatch sample) |
-| `mixer` | 4 | 53 s |
-| `lolevel` | 4 | 1.7 s |
-| `loops` | 4 | 0.9 s |
-| `ifamp` | 4, and 4 more for the planted IF coupling fault | 0.6 s |
-| `lna` | 4, and 4 more for the planted Cp fault | 0.4 s |
-| `model`, rx included | 4, and 4 more for the planted Cp fault | 132 to 147 s (CPU time that the bench prints, its two ngspice processes together) |
-| `seq_bench`, `seq_reset` | 1 each, and `seq_bench` once more for the planted logic fault | under 1 s |
-| `seq_flow` | 1 | about 73 s on two threads |
-| `ppf`, in `signoff/ppf.toml` | 8 | 0.5 s |
+| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 324.5 s for four runs (2.40, 2.44 and 2.48 GHz, and the fast and cold rows' 2.40 GHz at -40 C), 81 s a run |
+| `chain` | 4 | 126 s |
+| `leak` | 12 (4 corners, 8 mismatch samples) | 79 s |
+| `sleep` | 4 | 73 s |
+| `wake` | 12 (4 corners, 8 mismatch samples) | 213 s |
+| `mixer` | 4 | 57 s |
+| `lolevel` | 4 | 3.2 s |
+| `loops` | 4 | 2.3 s |
+| `ifamp` | 4, and 4 more for the planted IF coupling fault | 2.1 s |
+| `lna` | 4, and 4 more for the planted Cp fault | 1.6 s |
+| `model`, both rx runs included | 4, and 4 more for the planted Cp fault | 172 s at tt and 175 s at fast_hot (the bench prints 170 and 173 s for its own ngspice runs). It runs at most two ngspice processes at once, 101 and 103 s of wall time |
+| `seq_bench`, `seq_reset` | 1 each, and `seq_bench` once more for the planted logic fault | 1.3 s and 1.1 s |
+| `seq_flow` | 1 | 64 s (53 s of wall time) |
+| `ppf`, in `signoff/ppf.toml` | 8 | 3.0 s for two runs (LO at 1.196 and 1.236 GHz) |
 
 The whole `.ci/run` on a clean clone with an empty HOME took 18 minutes 1 second of
 wall time on 8 cores on its last run (19 minutes 59 seconds on the run before), against
