@@ -1,7 +1,8 @@
 # Weyquad
 
-Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, delivered as a hard macro for
-battery-powered IEEE 802.15.4 sensor nodes. It converts the 2.40 to 2.4835 GHz band to a
+Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, to be delivered as a hard macro
+for battery-powered IEEE 802.15.4 sensor nodes. So far only the polyphase filter is drawn.
+The other blocks, the coils and the top level with its LEF are not. It converts the 2.40 to 2.4835 GHz band to a
 low IF (2 MHz channel IF, 8 MHz test IF) with a top-LO sub-harmonic mixer, so its LO runs
 near 1.2 GHz and never sits at the RF frequency. An RC octet-phase polyphase filter makes
 the eight LO phases, and the four switches on each shared node cancel 2LO there. A small
@@ -38,7 +39,7 @@ fast_hot) and, where the row has them, the three RF frequencies.
 | image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.3 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
 | image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.0 dB, sample 1 | `rx`, tt, 2.44 GHz | filter extracted |
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -24.4 dB | -16.2 dB, fast_hot | `lna` | schematic |
-| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.36 dB, slow_hot | `lna` | schematic, .noise estimate |
+| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.35 dB, slow_hot | `lna` | schematic, .noise estimate |
 | active power | at most 20 mW | 14.7 mW | | `chain` | filter extracted |
 | power-down current | at most 2 uA | 0.16 uA | 0.20 uA, fast_hot | `sleep` | filter extracted |
 | bias error 1.5 us after EN | at most 1 % | 0.09 % | 0.39 %, slow_hot | `wake` | filter extracted |
@@ -55,7 +56,8 @@ fast_hot) and, where the row has them, the three RF frequencies.
 | sequencer routing violations | 0 | 0 | | `seq_flow` | OpenROAD flow |
 | sequencer worst slack, slow and fast, 5 % derate | at least 0 ns | 0.202 ns (hold, fast) | | `seq_flow` | OpenROAD flow |
 
-The project adds rows for figures of the plan that the locked rows do not reach. The
+The project adds rows for figures of Weyquad architecture (Verification) that the locked
+rows do not reach. The
 filter's own row runs in `signoff run signoff/ppf.toml`, on its extracted netlist alone
 with the eight buffers as load.
 
@@ -77,9 +79,10 @@ still a schematic. Its notes name the cells simulated from their SPICE netlists 
 lna, lobuf, mixer, ifamp and the sequencer's gates), and ppf is not among them, so the
 filter in `rx`, `chain`, `leak`, `sleep`, `wake` and `lolevel` is the extracted one.
 
-Against the plan's budget at typical, from the same run:
+Against the gain and power budgets of Weyquad architecture (Budgets) at typical, from the
+same run:
 
-| figure | plan | measured | bench | view |
+| figure | budget | measured | bench | view |
 |---|---|---|---|---|
 | LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.5 dB | `lna` | schematic |
 | mixer, secondary to its output loaded by the IF amplifier | 14 dB | 15.0 dB | `mixer` | schematic |
@@ -166,7 +169,7 @@ must then fail:
 
 `layout/ppf.py` draws the filter from the schematic's units (76 res_high_po units of
 1.41 by 7.35 um, 100 cap_mim_m3_1 units of 5 by 5 um) by its own fixed pattern and
-reads no netlist. `signoff run signoff/ppf.toml` checks it: DRC in Magic's full rules
+reads no netlist. `signoff run signoff/ppf.toml` checks it: DRC in Magic's DRC deck
 and the kit's KLayout deck, LVS by Magic extraction and netgen, and the I-to-Q error of
 the extracted filter loaded by the eight LO buffers.
 
@@ -192,7 +195,7 @@ the extracted filter loaded by the eight LO buffers.
 | figure | value | run |
 |---|---|---|
 | size | 261.6 by 111.6 um (29,181 um2) | `signoff run signoff/ppf.toml` |
-| DRC, Magic and KLayout | no violation | `signoff run signoff/ppf.toml` |
+| DRC, Magic and KLayout | no violation in Magic's DRC deck (style drc(full)) and the kit's KLayout deck (`sky130A_mr.drc` with its front-end, back-end and off-grid rules). Not checked, as signoff's notes on the run say: antenna rules, which are not run, and density rules, which run only on cells marked for them (the filter is not) | `signoff run signoff/ppf.toml` |
 | LVS | 176 devices and 11 ports match | `signoff run signoff/ppf.toml` |
 | extracted wiring | 1389 fF | `signoff run signoff/ppf.toml` |
 | filter I-to-Q error, LO 1.196 and 1.236 GHz | -0.34 deg at tt (LO 1.196 GHz), worst -0.77 deg at slow_hot (1.236 GHz); limit within 1.2 deg | `signoff run signoff/ppf.toml`, extracted |
@@ -215,10 +218,10 @@ those to VSS):
 The Q taps carry 0.27 fF more than the I taps to VSS and 0.24 fF more in all, which
 is worth well under 0.1 degree.
 
-The layout departs from the plan in two ways, and both are written down here rather
-than hidden:
+The layout departs from Weyquad architecture (Layout of the polyphase filter) in two
+ways, and both are written down here rather than hidden:
 
-- It is 261.6 by 111.6 um against the plan's guide of about 80 by 140 um. The stage-2
+- It is 261.6 by 111.6 um against that section's guide of about 80 by 140 um. The stage-2
   band (34 resistor places and 28 two-high MIM columns) sets the width.
 - The MIM blocks have dummy columns at both ends, but a routing channel, not a dummy
   row, lies above and below each inner block. Only the top and bottom of the stack
@@ -255,7 +258,7 @@ gain-irr`, `make lna-curves`, `make wake-trace` and `make lo-sweep` leave in
 
 The least image-rejection margin found anywhere is 2.6 dB (slow_hot, mismatch sample
 26), above the 1 dB that would call
-for the phase trim of the plan, so the trim is not built.
+for the phase trim of Weyquad architecture (Budgets), so the trim is not built.
 
 No substrate path is modelled. The 2LO leakage figures come from the extracted filter
 and schematic blocks, with MOSFET junctions to VSS but no substrate network, so
@@ -331,32 +334,35 @@ gives the CPU and wall times of its own run.
 
 ## Run times
 
-CPU time of one run of each bench at typical on one ngspice thread on this 8-core
-machine. The figures for `rx` come from the CPU time that `make mismatch` and
-`make crossings` recorded, the others from decks run alone on the schematic filter
-before it was drawn, whose extracted netlist adds 179 capacitors. The plan allows one
-`rx` run 4 CPU minutes.
+CPU time of each bench at typical on one ngspice thread, from `signoff sim
+signoff/weyquad.toml BENCH --corner tt --samples 0 -j 1` (`signoff/ppf.toml` for `ppf`),
+run one bench at a time on 2026-12-23 on this 8-core machine with the filter extracted,
+while other simulations shared it. The model bench ran as `signoff sim
+signoff/weyquad.toml model --corner tt --samples 0 -j 2`, and at fast_hot. Each figure
+is the user and system time of the whole command and every process it started, so it
+includes about a second of signoff's own work, which is most of the short benches'
+figures. Weyquad architecture (Budgets) allows one `rx` run 4 CPU minutes.
 
-| bench | runs in a whole sign-off | CPU time of one run |
+| bench | runs in a whole sign-off | CPU time of the command at tt |
 |---|---|---|
-| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 70 to 79 s |
-| `chain` | 4 | 118 s |
-| `leak` | 12 (4 corners, 8 mismatch samples) | 76 s |
-| `sleep` | 4 | 76 s |
-| `wake` | 12 (4 corners, 8 mismatch samples) | 197 s (194 s for a mismatch sample) |
-| `mixer` | 4 | 53 s |
-| `lolevel` | 4 | 1.7 s |
-| `loops` | 4 | 0.9 s |
-| `ifamp` | 4, and 4 more for the planted IF coupling fault | 0.6 s |
-| `lna` | 4, and 4 more for the planted Cp fault | 0.4 s |
-| `model`, rx included | 4, and 4 more for the planted Cp fault | 132 to 147 s (CPU time that the bench prints, its two ngspice processes together) |
-| `seq_bench`, `seq_reset` | 1 each, and `seq_bench` once more for the planted logic fault | under 1 s |
-| `seq_flow` | 1 | about 73 s on two threads |
-| `ppf`, in `signoff/ppf.toml` | 8 | 0.5 s |
+| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 324.5 s for four runs (2.40, 2.44 and 2.48 GHz, and the fast and cold rows' 2.40 GHz at -40 C), 81 s a run |
+| `chain` | 4 | 126 s |
+| `leak` | 12 (4 corners, 8 mismatch samples) | 79 s |
+| `sleep` | 4 | 73 s |
+| `wake` | 12 (4 corners, 8 mismatch samples) | 213 s |
+| `mixer` | 4 | 57 s |
+| `lolevel` | 4 | 3.2 s |
+| `loops` | 4 | 2.3 s |
+| `ifamp` | 4, and 4 more for the planted IF coupling fault | 2.1 s |
+| `lna` | 4, and 4 more for the planted Cp fault | 1.6 s |
+| `model`, both rx runs included | 4, and 4 more for the planted Cp fault | 172 s at tt and 175 s at fast_hot (the bench prints 170 and 173 s for its own ngspice runs). It runs at most two ngspice processes at once, 101 and 103 s of wall time |
+| `seq_bench`, `seq_reset` | 1 each, and `seq_bench` once more for the planted logic fault | 1.3 s and 1.1 s |
+| `seq_flow` | 1 | 64 s (53 s of wall time) |
+| `ppf`, in `signoff/ppf.toml` | 8 | 3.0 s for two runs (LO at 1.196 and 1.236 GHz) |
 
 The whole `.ci/run` on a clean clone with an empty HOME took 18 minutes 1 second of
 wall time on 8 cores on its last run (19 minutes 59 seconds on the run before), against
-the plan's 30 minutes: the unit tests,
+the specification's 30 minutes: the unit tests,
 `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its layout
 fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 902 s,
 planted faults 166 s).
