@@ -18,8 +18,12 @@ rsource SOURCELOSS VSS 0.664 $ Q 15 at 2.44 GHz
 
 * CASCODE
 xm1 CASC GATE SRC VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=100 ad=34.8 as=35.496 pd=269 ps=274.38 $ input device, 100 fingers of the 2.4 um VB replica unit
-xm2 TANK VDD CASC VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=50 ad=17.4 as=18.096 pd=134.5 ps=139.88 $ cascode, half of M1 to keep CASC and TANK small, gate on VDD
-ccasc CASC VSS 5f $ wire estimate
+* The cascode is split in 2.4 um fingers: 47 switched by HIGH, 3 always on, and 27 that LOW turns
+* on to steer current to VDD. All share gate level and source, so the 27:3 split sets the step.
+xm2 TANK HIGH CASC VSS sky130_fd_pr__nfet_01v8 w=112.8 l=0.15 nf=47 ad=16.704 as=16.704 pd=129.12 ps=129.12 $ cascode, high gain only
+xm2keep TANK VDD CASC VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ cascode in both modes, with xm2 half of M1
+xm2dump VDD LOW CASC VSS sky130_fd_pr__nfet_01v8 w=64.8 l=0.15 nf=27 ad=9.744 as=9.744 pd=75.32 ps=75.32 $ low gain, sinks 0.9 of the current into VDD
+ccasc CASC VSS 8f $ wire estimate, three cascodes
 
 * PRIMARY TANK
 * The tank resistor takes the loaded Q to 4, so the 11.5 % MIM spread costs the band edges about
@@ -55,6 +59,25 @@ xmsettle FEED SETTLE VB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4
 xmenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable inverter
 xmenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ enable inverter
 xmoff GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the input gate to VSS when EN is low
+
+* GAIN MODE
+* HIGH is EN and not LG, LOW is EN and LG, so both cascode gates fall with EN whatever LG is.
+* The PMOS are 0.5 um long because at 0.15 um an off PMOS leaks about 50 nA/um when fast and hot.
+* The NOR pull-up is then tens of kohm, so each cascode gate is held at RF by a 2 pF MIM.
+xmlgp LGB LG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LG inverter
+xmlgn LGB LG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ LG inverter
+xmhighp1 HIGHP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ HIGH = NOR(ENB, LG)
+xmhighp2 HIGH LG HIGHP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhighn1 HIGH ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmhighn2 HIGH LG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmlowp1 LOWP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LOW = NOR(ENB, LGB)
+xmlowp2 LOW LGB LOWP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlown1 LOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmlown2 LOW LGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xchigh HIGH VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, RF ground of the xm2 gate
+xclow LOW VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, RF ground of the xm2dump gate
+chighbp HIGH VSS 40f $ MIM bottom-plate estimate
+clowbp LOW VSS 40f $ MIM bottom-plate estimate
 
 * SUPPLY DECOUPLING
 xcdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, returns the tank and cascode gate current locally
