@@ -18,11 +18,14 @@ rsource SOURCELOSS VSS 0.664 $ Q 15 at 2.44 GHz
 
 * CASCODE
 xm1 CASC GATE SRC VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=100 ad=34.8 as=35.496 pd=269 ps=274.38 $ input device, 100 fingers of the 2.4 um VB replica unit
-* The cascode is split in 2.4 um fingers: 47 switched by HIGH, 3 always on, and 27 that LOW turns
-* on to steer current to VDD. All share gate level and source, so the 27:3 split sets the step.
-xm2 TANK HIGH CASC VSS sky130_fd_pr__nfet_01v8 w=112.8 l=0.15 nf=47 ad=16.704 as=16.704 pd=129.12 ps=129.12 $ cascode, high gain only
-xm2keep TANK VDD CASC VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ cascode in both modes, with xm2 half of M1
-xm2dump VDD LOW CASC VSS sky130_fd_pr__nfet_01v8 w=64.8 l=0.15 nf=27 ad=9.744 as=9.744 pd=75.32 ps=75.32 $ low gain, sinks 0.9 of the current into VDD
+* Low gain steers current in the cascode. The cascode is split in 2.4 um fingers: 47 switched
+* by HIGH, 3 always on, and 27 that LOW turns on to steer current into VDD. All share gate level
+* and source, so the 27:3 split alone sets the 20 dB step at every corner, and the input match
+* and the tank are left as they are. The input device still sees the full swing at -20 dBm, and
+* the receiver compresses by about 0.1 dB there, so no shunt at the gate is needed.
+xm2 TANK HIGH CASC VSS sky130_fd_pr__nfet_01v8 w=112.8 l=0.15 nf=47 ad=16.704 as=16.704 pd=129.12 ps=129.12 $ high gain only, 1/gm 37 ohm at tt, 8 % of the output noise
+xm2keep TANK VDD CASC VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=3 ad=1.392 as=1.392 pd=10.76 ps=10.76 $ both modes, with xm2 half of M1
+xm2dump VDD LOW CASC VSS sky130_fd_pr__nfet_01v8 w=64.8 l=0.15 nf=27 ad=9.744 as=9.744 pd=75.32 ps=75.32 $ low gain, 1/gm 50 ohm at tt, 2 % of the output noise
 ccasc CASC VSS 8f $ wire estimate, three cascodes
 
 * PRIMARY TANK
