@@ -66,7 +66,8 @@ xmoff GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * GAIN MODE
 * HIGH is EN and not LG, LOW is EN and LG, so both cascode gates fall with EN whatever LG is.
 * The PMOS are 0.5 um long because at 0.15 um an off PMOS leaks about 50 nA/um when fast and hot.
-* The NOR pull-up is then tens of kohm, so each cascode gate is held at RF by a 2 pF MIM.
+* The NOR pull-up is then about 20 kohm (27 kohm at slow_cold), so each cascode gate is held at
+* RF by a 2 pF MIM and settles with a time constant of about 50 ns after an LG change.
 xmlgp LGB LG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LG inverter
 xmlgn LGB LG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ LG inverter
 xmhighp1 HIGHP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ HIGH = NOR(ENB, LG)

@@ -295,3 +295,29 @@ Flicker noise of the held gm pair
   that noise to 2LO, so the estimate leaves out the gm pair's flicker part (9.9 dB).
   The RF source resistors of the mixer's noise run are noiseless, because the
   source's noise is already counted in the LNA's figure.
+
+Low-gain mode
+-------------
+
+PMOS leakage of the gain-mode logic in power-down
+  The first gain-mode gates had 0.15 um PMOS (2 um in the NOR pull-ups, 1 um in
+  the LG inverter). At fast_hot the lna bench's sleeping copy then drew 51 nA with
+  LG low and 103 nA with LG high, against 9.7 nA before the change. An off PMOS of
+  that length leaks about 50 nA per um there, and in power-down one NOR pull-up
+  (LG low) or the LG inverter's PMOS (LG high) stands off across the supply. The
+  PMOS are now 1 um wide and 0.5 um long, and the sleeping copies read 9.0 nA with
+  LG low or high at fast_hot.
+
+Noise plot of the second run
+  The low-gain noise run was first written without the summary argument, so the
+  integrated plot noise4 was current and the noise figure line failed with an
+  invalid right-hand side. The run now keeps its device summaries as the
+  high-gain run does and reads plot noise3, because the plots are numbered in
+  the order of the deck's two noise runs.
+
+Hand-run decks without the kit's compatibility mode
+  A copy of the lna bench's deck run by hand in another folder, to read the
+  cascode's gm and noise, gave an LNA current of 3.43 mA where the bench gives
+  2.71 mA. signoff runs ngspice in the HSPICE-compatible mode that the kit needs
+  ("hs a" in the log), and the hand run lacked it. Such runs need a .spiceinit
+  with ``set ngbehavior=hsa`` before any of their figures is used.
