@@ -67,7 +67,7 @@ xmoff GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * HIGH is EN and not LG, LOW is EN and LG, so both cascode gates fall with EN whatever LG is.
 * The PMOS are 0.5 um long because at 0.15 um an off PMOS leaks about 50 nA/um when fast and hot.
 * The NOR pull-up is then about 20 kohm (27 kohm at slow_cold), so each cascode gate is held at
-* RF by a 2 pF MIM and settles with a time constant of about 50 ns after an LG change.
+* RF by a MIM. The gate settles after an LG change with a time constant of at most 110 ns.
 xmlgp LGB LG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LG inverter
 xmlgn LGB LG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ LG inverter
 xmhighp1 HIGHP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ HIGH = NOR(ENB, LG)
@@ -78,9 +78,9 @@ xmlowp1 LOWP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xmlowp2 LOW LGB LOWP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlown1 LOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmlown2 LOW LGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xchigh HIGH VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, RF ground of the xm2 gate
+xchigh HIGH VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, RF ground of the xm2 gate; at 2 pF the high gain lost 0.12 dB more
 xclow LOW VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, RF ground of the xm2dump gate
-chighbp HIGH VSS 40f $ MIM bottom-plate estimate
+chighbp HIGH VSS 80f $ MIM bottom-plate estimate
 clowbp LOW VSS 40f $ MIM bottom-plate estimate
 
 * SUPPLY DECOUPLING
