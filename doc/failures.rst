@@ -321,3 +321,13 @@ Hand-run decks without the kit's compatibility mode
   2.71 mA. signoff runs ngspice in the HSPICE-compatible mode that the kit needs
   ("hs a" in the log), and the hand run lacked it. Such runs need a .spiceinit
   with ``set ngbehavior=hsa`` before any of their figures is used.
+
+High gain lost at the switched cascode gate
+  Splitting the cascode and driving the high-gain part's gate from a NOR gate
+  held by a 2 pF MIM took the LNA gain at 2.44 GHz from 18.55 to 18.38 dB and S11
+  from -24.4 to -23.0 dB at tt (lna bench). The same cell with that gate tied to
+  VDD read 18.50 dB and -24.7 dB, so about 0.12 dB was lost to the gate's own
+  swing through its 200 fF or so of gate capacitance, and the rest to the third
+  cascode's junction on CASC. A narrower steering pair (4.8 and 43.2 um) gained
+  nothing. The gate MIM is now 4 pF, which gives 18.44 dB and -23.8 dB. An 8 pF
+  MIM would give 18.47 dB for twice the area and was not taken.
