@@ -327,7 +327,7 @@ High gain lost at the switched cascode gate
   held by a 2 pF MIM took the LNA gain at 2.44 GHz from 18.55 to 18.38 dB and S11
   from -24.4 to -23.0 dB at tt (lna bench). The same cell with that gate tied to
   VDD read 18.50 dB and -24.7 dB, so about 0.12 dB was lost to the gate's own
-  swing through its 200 fF or so of gate capacitance, and the rest to the third
-  cascode's junction on CASC. A narrower steering pair (4.8 and 43.2 um) gained
-  nothing. The gate MIM is now 4 pF, which gives 18.44 dB and -23.8 dB. An 8 pF
-  MIM would give 18.47 dB for twice the area and was not taken.
+  swing, which its gate capacitance couples from CASC and TANK. Without the
+  steering cascode the cell read 18.43 dB, and a narrower steering pair (4.8 and
+  43.2 um) gained nothing. The gate MIM is now 4 pF, which gives 18.44 dB and
+  -23.8 dB. An 8 pF MIM would give 18.47 dB for twice the area and was not taken.
