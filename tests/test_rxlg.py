@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from weyquad import rxlg
+from weyquad import iq, rxlg
 
 CASES = pathlib.Path(__file__).parent / "cases"
 FIF = 8e6
@@ -71,7 +71,7 @@ def test_compression_is_weak_less_strong(tmp_path, weak_gain, strong_gain):
 def test_records_swapped_fail(tmp_path):
     write_run(tmp_path, "weak", STRONG_EMF, 17.0)
     write_run(tmp_path, "strong", WEAK_EMF, 18.0)
-    with pytest.raises(rxlg.iq.RecordError, match="not above"):
+    with pytest.raises(iq.RecordError, match="not above"):
         rxlg.figures(tmp_path)
 
 
@@ -80,7 +80,7 @@ def test_missing_strong_record_fails(tmp_path):
     write_run(tmp_path, "weak", WEAK_EMF, 18.0)
     write_run(tmp_path, "strong", STRONG_EMF, 17.0)
     (tmp_path / "strong.txt").unlink()
-    with pytest.raises(rxlg.iq.RecordError, match="can't read"):
+    with pytest.raises(iq.RecordError, match="can't read"):
         rxlg.figures(tmp_path)
 
 
@@ -88,7 +88,7 @@ def test_missing_weak_meta_fails(tmp_path):
     write_run(tmp_path, "weak", WEAK_EMF, 18.0)
     write_run(tmp_path, "strong", STRONG_EMF, 17.0)
     (tmp_path / "weak.meta").unlink()
-    with pytest.raises(rxlg.iq.RecordError, match="can't read"):
+    with pytest.raises(iq.RecordError, match="can't read"):
         rxlg.figures(tmp_path)
 
 
