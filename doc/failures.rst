@@ -322,3 +322,39 @@ Meta file written from the wrong plot
   operating-point plot and ``ac`` had made another plot current. The line now comes
   before the ``.ac`` run. ngspice's echo gives the frequency to six digits, so the
   post script matches it to the record's frequency within 1e-5.
+
+Low-gain mode
+-------------
+
+PMOS leakage of the gain-mode logic in power-down
+  The first gain-mode gates had 0.15 um PMOS (2 um in the NOR pull-ups, 1 um in
+  the LG inverter). At fast_hot the lna bench's sleeping copy then drew 51 nA with
+  LG low and 103 nA with LG high, against 9.7 nA before the change. An off PMOS of
+  that length leaks about 50 nA per um there, and in power-down one NOR pull-up
+  (LG low) or the LG inverter's PMOS (LG high) stands off across the supply. The
+  PMOS are now 1 um wide and 0.5 um long, and the sleeping copies read 9.0 nA with
+  LG low or high at fast_hot.
+
+Noise plot of the second run
+  The low-gain noise run was first written without the summary argument, so the
+  integrated plot noise4 was current and the noise figure line failed with an
+  invalid right-hand side. The run now keeps its device summaries as the
+  high-gain run does and reads plot noise3, because the plots are numbered in
+  the order of the deck's two noise runs.
+
+Hand-run decks without the kit's compatibility mode
+  A copy of the lna bench's deck run by hand in another folder, to read the
+  cascode's gm and noise, gave an LNA current of 3.43 mA where the bench gives
+  2.71 mA. signoff runs ngspice in the HSPICE-compatible mode that the kit needs
+  ("hs a" in the log), and the hand run lacked it. Such runs need a .spiceinit
+  with ``set ngbehavior=hsa`` before any of their figures is used.
+
+High gain lost at the switched cascode gate
+  Splitting the cascode and driving the high-gain part's gate from a NOR gate
+  held by a 2 pF MIM took the LNA gain at 2.44 GHz from 18.55 to 18.38 dB and S11
+  from -24.4 to -23.0 dB at tt (lna bench). The same cell with that gate tied to
+  VDD read 18.50 dB and -24.7 dB, so about 0.12 dB was lost to the gate's own
+  swing, which its gate capacitance couples from CASC and TANK. Without the
+  steering cascode the cell read 18.43 dB, and a narrower steering pair (4.8 and
+  43.2 um) gained nothing. The gate MIM is now 4 pF, which gives 18.44 dB and
+  -23.8 dB. An 8 pF MIM would give 18.47 dB for twice the area and was not taken.
