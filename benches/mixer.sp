@@ -59,6 +59,7 @@ echo "gm_vds_min_v = $&gm_vds"
 alter vloamp dc=0.45
 alter vrfamp dc=10m
 save v(mixp) v(mixn) v(ifp) v(ifn) v(xmix.s1) v(xmix.s2) v(vddm) vddm#branch vddi#branch
+save @m.xmix.xldp.msky130_fd_pr__pfet_01v8[vdsat] @m.xmix.xldn.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5p 500n 0 5p
 let fif = 8e6
 let window = 250n
@@ -75,10 +76,12 @@ let node_low = node_mean-abs(v(xmix.s1)-v(xmix.s2))/2
 let load_vds = v(vddm)-mix_cm-abs(mix_diff)/2
 let switch_vds = mix_cm-abs(mix_diff)/2-node_high
 let mixer_i = -vddm#branch
+let margin_p = v(vddm)-v(mixp)-abs(@m.xmix.xldp.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_n = v(vddm)-v(mixn)-abs(@m.xmix.xldn.msky130_fd_pr__pfet_01v8[vdsat])
 let ifamp_i = -vddi#branch
 
 * A failed meas keeps its old value, so each starts from a marker that is checked before use.
-foreach name mix_s mix_c if_s if_c mixer_out_dc_v min_vds_load_v min_vds_switch_v switch_node_min_v mixer_a ifamp_a
+foreach name mix_s mix_c if_s if_c mixer_out_dc_v min_vds_load_v min_vds_switch_v switch_node_min_v mixer_a ifamp_a load_margin_p_v load_margin_n_v
   let $name = 1e99
 end
 meas tran mix_s integ mix_sin from=250n to=500n
@@ -91,6 +94,8 @@ meas tran min_vds_switch_v min switch_vds from=250n to=500n
 meas tran switch_node_min_v min node_low from=250n to=500n
 meas tran mixer_a avg mixer_i from=250n to=500n
 meas tran ifamp_a avg ifamp_i from=250n to=500n
+meas tran load_margin_p_v avg margin_p from=250n to=500n
+meas tran load_margin_n_v avg margin_n from=250n to=500n
 
 if mix_s < 1e98 & mix_c < 1e98 & if_s < 1e98 & if_c < 1e98
   let mix_amp = 2/window*sqrt(mix_s^2+mix_c^2)
@@ -111,6 +116,17 @@ if min_vds_load_v < 1e98
   echo "min_vds_load_v = $&min_vds_load_v"
 else
   echo "min_vds_load_v: measurement failed"
+end
+* LOAD SATURATION MARGIN
+* Vds less Vdsat of each PMOS load, averaged over whole IF periods with the tone on
+if load_margin_p_v < 1e98 & load_margin_n_v < 1e98
+  let load_margin_v = load_margin_p_v
+  if load_margin_n_v < load_margin_v
+    let load_margin_v = load_margin_n_v
+  end
+  echo "load_margin_v = $&load_margin_v"
+else
+  echo "load_margin_v: measurement failed"
 end
 if min_vds_switch_v < 1e98
   echo "min_vds_switch_v = $&min_vds_switch_v"

@@ -20,7 +20,12 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 * IREF keeps flowing from its own supply, so VDD alone is read.
 vdd vdd 0 {vdd}
 vref ref 0 {vdd}
-iref ref iref 10u
+* The SoC's reference is a PMOS mirror on its own supply, with 1.3 to 11 Mohm at the pin
+* over the corners. An ideal source would drive the opened pin to megavolts in sleep.
+iset refdiode 0 10u
+xsocd refdiode refdiode ref ref sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsoco irefout refdiode ref ref sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+viref irefout iref 0
 
 * RF AND LO IDLE
 rrf rfin 0 50
@@ -49,7 +54,7 @@ cloadq ifqp ifqn 2p
 
 xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en lg ready vdd 0 weyquad
 
-.save i(vdd) v(ready) v(en)
+.save i(vdd) i(viref) v(ready) v(en)
 
 .control
 tran 0.5n $&t_read 0 0.25n
@@ -57,4 +62,15 @@ meas tran ready_v find v(ready) at=$&t_ready
 meas tran idd avg i(vdd) from=$&t_from to=$&t_read
 let current_ua = -idd * 1e6
 print ready_v current_ua
+
+* IREF PIN
+* A failed meas keeps its old value, so it starts from a marker.
+let iref_a = 1e99
+meas tran iref_a avg i(viref) from=$&t_from to=$&t_read
+if iref_a < 1e98
+  let iref_ua = iref_a * 1e6
+  print iref_ua
+else
+  echo "iref_ua: measurement failed"
+end
 .endc

@@ -1,17 +1,26 @@
-Weyquad wake-up from power-down, LO static
+Weyquad wake-up from power-down, LO static or started at EN's rise
 
 .param period = 62.5n           $ 16 MHz
 .param t_en = 2u                $ asleep before EN rises
 .param t_check = {t_en + 1.5u}
-.param t_end = {t_en + 12u}     $ ten coupling time constants after the check
+.param t_run = 12u              $ ten coupling time constants after the check
+.param t_end = {t_en + t_run}
+.param final_window = {period}
+* The LO is static unless lo_emf is set: each leg's peak EMF, started at EN's rise.
+.param lo_emf = 0
+.param flo = 1.216e9
+* A running LO needs steps of 20 ps, 41 to its period.
+.param max_step = {lo_emf > 0 ? 20p : 0.25n}
 .csparam t_check = {t_check}
 .csparam t_end = {t_end}
 .csparam t_check_from = {t_check - period}
-.csparam t_end_from = {t_end - period}
+.csparam t_end_from = {t_end - final_window}
+.csparam lo_running = {lo_emf > 0 ? 1 : 0}
+.csparam max_step = {max_step}
 .csparam t_en = {t_en}
 .csparam supply_v = {vdd}
 .csparam t_record_from = {t_en - 0.25u}
-.csparam t_record_to = {t_en + 5u}
+.csparam t_record_to = {min(t_en + 5u, t_end)}
 
 .include ../cells/rxcore.spice
 .include ../build/seq.spice
@@ -27,12 +36,18 @@ vifi vddifi 0 {vdd}
 vifq vddifq 0 {vdd}
 vdig vdddig 0 {vdd}
 vref ref 0 {vdd}
-iref ref iref 10u
+* The SoC's reference is a PMOS mirror on its own supply, with 1.3 to 11 Mohm at the pin
+* over the corners. An ideal source would drive the opened pin to megavolts in sleep.
+iset refdiode 0 10u
+xsocd refdiode refdiode ref ref sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsoco iref refdiode ref ref sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* RF AND LO IDLE
+* RF IDLE, LO STATIC OR STARTED AT EN'S RISE
 rrf rfin 0 50
-rlop lop 0 50
-rlon lon 0 50
+vlop lopsource 0 sin(0 {lo_emf} {flo} {t_en} 0 0)
+rlop lopsource lop 50
+vlon lonsource 0 sin(0 {lo_emf} {flo} {t_en} 0 180)
+rlon lonsource lon 50
 
 * CONTROL
 vclk clksource 0 pulse(0 {vdd} {t_en} 1n 1n {period / 2 - 1n} {period})
@@ -73,6 +88,7 @@ cloadq ifqp ifqn 2p
 set blocks = ( bias lna lo mixi mixq ifi ifq )
 set nodes = ( vb vct vlo vcm )
 set outputs = ( ifip ifin ifqp ifqn )
+set pairs = ( ifi ifq )
 
 * ENABLED OPERATING POINT
 * A core that wakes into another stable state agrees with itself at 1.5 us and at
@@ -100,64 +116,56 @@ reset
 * WAKE-UP
 * Steps are held to 0.25 ns while the clock runs. At 1 ns and at 0.5 ns the
 * sequencer's flops missed edges on some mismatch samples.
-tran 1n $&t_end 0 0.25n
+tran 1n $&t_end 0 $&max_step
 
-* Each value is averaged over the clock period that ends at its instant. The value
-* 1.5 us after EN is compared with the value at the end of the run, and the end
-* with the enabled operating point.
-let bias_error_pct = 0
-let if_error_mv = 0
-foreach block $blocks
-  meas tran {$block}_check avg i(v{$block}) from=$&t_check_from to=$&t_check
-  meas tran {$block}_end avg i(v{$block}) from=$&t_end_from to=$&t_end
-  let wake_{$block}_pct = abs({$block}_check / {$block}_end - 1) * 100
-  let start_{$block}_pct = abs(op1.start_{$block} / {$block}_end - 1) * 100
-  print wake_{$block}_pct start_{$block}_pct
-  foreach error wake start
-    let value = {$error}_{$block}_pct
+* Each value is averaged over the clock period that ends at its instant and compared
+* with its value at the end of the run.
+set comparisons = ( wake )
+let wake_window = vector(4)
+let wake_window[0] = t_check_from
+let wake_window[1] = t_check
+let wake_window[2] = t_end_from
+let wake_window[3] = t_end
+.endc
+
+.include settling.spice
+
+.control
+* The end is also compared with the enabled operating point, which holds the LO
+* static, so this comparison is left out when the LO runs.
+if lo_running eq 0
+  foreach block $blocks
+    let start_{$block}_pct = abs(op1.start_{$block} / wake_{$block}_final - 1) * 100
+    print start_{$block}_pct
+    let value = start_{$block}_pct
     if value gt bias_error_pct
       let bias_error_pct = value
     end
   end
-end
-foreach node $nodes
-  meas tran {$node}_check avg v(xcore.{$node}) from=$&t_check_from to=$&t_check
-  meas tran {$node}_end avg v(xcore.{$node}) from=$&t_end_from to=$&t_end
-  let wake_{$node}_pct = abs({$node}_check / {$node}_end - 1) * 100
-  let start_{$node}_pct = abs(op1.start_{$node} / {$node}_end - 1) * 100
-  print wake_{$node}_pct start_{$node}_pct
-  foreach error wake start
-    let value = {$error}_{$node}_pct
+  foreach node $nodes
+    let start_{$node}_pct = abs(op1.start_{$node} / wake_{$node}_final - 1) * 100
+    print start_{$node}_pct
+    let value = start_{$node}_pct
     if value gt bias_error_pct
       let bias_error_pct = value
     end
   end
-end
-foreach output $outputs
-  meas tran {$output}_check avg v({$output}) from=$&t_check_from to=$&t_check
-  meas tran {$output}_end avg v({$output}) from=$&t_end_from to=$&t_end
-  let wake_{$output}_mv = abs({$output}_check - {$output}_end) * 1e3
-  let start_{$output}_mv = abs(op1.start_{$output} - {$output}_end) * 1e3
-  print wake_{$output}_mv start_{$output}_mv
-  foreach error wake start
-    let value = {$error}_{$output}_mv
+  foreach output $outputs
+    let start_{$output}_mv = abs(op1.start_{$output} - wake_{$output}_final) * 1e3
+    print start_{$output}_mv
+    let value = start_{$output}_mv
     if value gt if_error_mv
       let if_error_mv = value
     end
   end
 end
-let wake_ifi_diff_mv = abs(ifip_check - ifin_check - ifip_end + ifin_end) * 1e3
-let wake_ifq_diff_mv = abs(ifqp_check - ifqn_check - ifqp_end + ifqn_end) * 1e3
-print wake_ifi_diff_mv wake_ifq_diff_mv
-foreach pair ifi ifq
-  let value = wake_{$pair}_diff_mv
-  if value gt if_error_mv
-    let if_error_mv = value
-  end
-end
 meas tran ready_check find v(ready) at=$&t_check
 meas tran ready_end find v(ready) at=$&t_end
-print bias_error_pct if_error_mv
+if settling_failed eq 0
+  print bias_error_pct if_error_mv
+else
+  echo "wake: a measurement failed"
+end
 
 * RECORD
 * The IF outputs and the supply current from 0.25 us before EN to 5 us after it, for

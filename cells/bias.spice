@@ -5,11 +5,19 @@ xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE INPUT
-xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA from the SoC, long for matching
-xrefo IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shunts IREF in sleep
-xsvbp VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsibf IBUF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xspm PM IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The pin is opened in sleep rather than shunted, so that an SoC whose source stays on
+* feeds nothing into the sleeping macro. The switch closes the diode's gate-drain link
+* instead of sitting in the 10 uA path: it carries no DC current, so its resistance
+* costs no pin voltage at slow_cold, where a series gate at 0.75 V is near cut-off.
+* In sleep the gates are held at VSS, so the diode is off, no mirror floats on and the
+* wake-up starts from a known state.
+xref IREF RD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA from the SoC, long for matching
+xrefn IREF EN RD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with xrefp 6 kohm at tt, 37 kohm at slow_cold
+xrefp IREF ENB RD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefo RD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the mirrors off in sleep
+xsvbp VBP RD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsibf IBUF RD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspm PM RD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS UNITS
 xvbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared unit, 10 uA
