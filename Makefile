@@ -29,6 +29,9 @@ MISMATCH_SAMPLES ?= 50
 MISMATCH_CORNER  ?= slow_hot
 MISMATCH_SEED    ?= 0
 MISMATCH_FRF     ?= 2.44e9
+WAKE_LO_SAMPLES  ?= 8
+# Each run is a 4 us receiver transient with the LO running, so at most two at a time.
+WAKE_LO_JOBS     ?= 2
 
 # DATASHEET
 VALUES_DIR       ?= build/signoff
@@ -44,7 +47,7 @@ PLOTS            ?= $(PYTHON) scripts/plots.py
 export TMPDIR := /tmp
 
 .PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch flow \
-        datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep
+        wake-lo datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep
 
 all: rx
 
@@ -115,6 +118,10 @@ lo-sweep:
 mismatch:
 	$(SWEEPS) --out build/sweeps/mismatch --doc doc/mismatch.rst mismatch --corners tt $(MISMATCH_CORNER) \
 	  --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) --frf $(MISMATCH_FRF)
+
+wake-lo: build
+	$(PYTHON) -m weyquad.sweeps --signoff $(SIGNOFF) -j $(WAKE_LO_JOBS) --out build/sweeps/wake_lo --doc doc/wake_lo.rst \
+	  wake-lo --corner tt --samples $(WAKE_LO_SAMPLES) --seed $(MISMATCH_SEED)
 
 # DATASHEET
 # The row table comes from the values.csv that signoff run leaves for each configuration.
