@@ -1,8 +1,7 @@
-* Settling of the core's bias and IF outputs against their final values, shared by the
-* wake and gainstep testbenches. The deck sets $blocks (supplies read on v<block>),
-* $nodes (bias nodes of xcore), $outputs (IF pins), $pairs (IF pairs, <pair>p and
-* <pair>n) and $comparisons, with a vector <comparison>_window of four times for each:
-* the averaging window of the check and that of the final value.
+* Included by the wake and gainstep decks after their transient. The deck sets $blocks
+* (supplies, read on v<block>), $nodes (bias nodes of xcore), $outputs, $pairs (the IF
+* pairs <pair>p and <pair>n) and $comparisons, and for each comparison a vector
+* <comparison>_window: the check's averaging window, then the final value's.
 .control
 let bias_error_pct = 0
 let if_error_mv = 0

@@ -295,3 +295,33 @@ Flicker noise of the held gm pair
   that noise to 2LO, so the estimate leaves out the gm pair's flicker part (9.9 dB).
   The RF source resistors of the mixer's noise run are noiseless, because the
   source's noise is already counted in the LNA's figure.
+
+Power-down and gain control
+---------------------------
+
+IREF shunted to VSS in sleep
+  The bias block pulled the IREF pin to VSS when EN was low. The power-down row
+  excludes the bench reference, but an SoC whose 10 uA source stays on then fed those
+  10 uA into the sleeping macro, five times the specification's 2 uA. The pin is now
+  opened in sleep and the sleep bench reads its current: 42 pA at fast_hot.
+
+Pin switch near cut-off at slow_cold
+  The first pin switch was a transmission gate in series with the reference diode
+  (NMOS 2/0.5 um, PMOS 4/0.5 um). At slow_cold the diode sits at 0.73 V, where
+  neither half has much gate drive: the gate measured 61 kohm, the pin rose to
+  1.29 V and the SoC's PMOS source left saturation and gave 9.17 uA instead of 10.
+  The switch now closes the diode's gate-drain link instead, so it carries no DC
+  current and the pin sits at the diode's own voltage. It measures 6 kohm at tt
+  and 37 kohm at slow_cold, which only slows the gate node by about 15 ns.
+
+Ideal reference on an opened pin
+  An ideal 10 uA source has nowhere to go once the pin is opened, so ngspice would
+  drive the pin towards megavolts through gmin. The sleep, wake, gainstep and model
+  wake decks take IREF from a PMOS mirror on the SoC's supply (L = 4 um, 1.3 to
+  11 Mohm at the pin), which runs into its supply instead.
+
+Settled wake figure read as a missing unit prefix
+  At tt the wake bench's IF error is 0.157 mV against 10 mV, and signoff sim
+  reported the wake_if row as not measured, taking the small figure for one printed
+  without its prefix. The wake, sleep and gainstep benches now list their settled
+  and leakage figures in ``as_printed``.

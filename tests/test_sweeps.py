@@ -1,3 +1,4 @@
+import datetime
 import math
 import pathlib
 
@@ -198,3 +199,53 @@ def test_views_name_the_schematic_cells():
     run = sweeps.Run([], pathlib.Path("."), None, 0.0, 0.0, 0, text)
     assert run.views() == "schematic of lna, lobuf, every other cell from its layout"
     assert sweeps.Run([], pathlib.Path("."), None, 0.0, 0.0, 0, "SIGNOFF PASS ppf").views() is None
+
+
+# WAKE-UP WITH THE LO RUNNING
+def wake_lo_note(tmp_path, monkeypatch, values, output=None, samples=2):
+    """The note that wake-lo writes from a signoff sim stood in by the given values."""
+    def simulate(command, out):
+        spec = pathlib.Path(out) / "spec"
+        spec.mkdir(parents=True, exist_ok=True)
+        (spec / "values.csv").write_text(values)
+        text = output if output is not None else (CASES / "wake_lo_output.txt").read_text()
+        return sweeps.Run(command, pathlib.Path(out), datetime.datetime.now().astimezone(), 1.0, 1.0, 0, text)
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(sweeps, "simulate", simulate)
+    doc = tmp_path / "wake_lo.rst"
+    code = sweeps.main(["--out", str(tmp_path / "runs"), "--doc", str(doc), "--config", "tests/cases/wake_lo_rows.toml",
+                        "wake-lo", "--samples", str(samples)])
+    return code, doc.read_text() if doc.exists() else ""
+
+
+def test_wake_lo_states_the_rule(tmp_path, monkeypatch):
+    code, text = wake_lo_note(tmp_path, monkeypatch, (CASES / "wake_lo_values.csv").read_text())
+    assert code == 0
+    assert "the LO must run at its final level by EN's rise" in text
+    assert "worst 6.5 mV, tt lo_emf=1.12 sample 1" in text
+    assert "make wake-lo runs" in text.replace("``", "")
+
+
+@pytest.mark.parametrize("first, second", [("6.5", "12.5"), ("12.5", "6.5")])
+def test_wake_lo_sample_over_the_limit_gives_no_rule(tmp_path, monkeypatch, first, second):
+    values = (CASES / "wake_lo_values.csv").read_text().replace("sample 1,6.5", f"sample 1,{first}").replace("sample 2,2.5", f"sample 2,{second}")
+    output = (CASES / "wake_lo_output.txt").read_text().replace(
+        "row wake_if_mismatch, met on the schematic: 6.5 mV", "row wake_if_mismatch, missed on the schematic: 12.5 mV")
+    code, text = wake_lo_note(tmp_path, monkeypatch, values, output)
+    assert code == 0
+    assert "support no rule" in text
+    assert "must run at its final level" not in text
+    assert text.count("- MISSED") == 1
+
+
+def test_wake_lo_missing_sample_fails(tmp_path, monkeypatch):
+    code, text = wake_lo_note(tmp_path, monkeypatch, (CASES / "wake_lo_values.csv").read_text(), samples=3)
+    assert code == 1
+    assert "support no rule" in text
+
+
+def test_wake_lo_garbled_values_fail(tmp_path, monkeypatch):
+    code, text = wake_lo_note(tmp_path, monkeypatch, "row,where,value\nwake_if,tt,0.8\n")
+    assert code == 1
+    assert text == ""

@@ -583,8 +583,8 @@ def wake_lo(args):
     emf = deck_parameter(RX_DECK, "lo_emf")
     flo = deck_parameter(WAKE_DECK, "flo")
     t_check = 1.5e-6
-    command = [args.signoff, "sim", args.config, "wake", "--corner", args.corner, "--samples", args.samples,
-               "--seed", args.seed, "--at", f"lo_emf={emf:g}", "--at", f"t_en={args.asleep:g}", "--at", f"t_run={args.record:g}",
+    command = [args.signoff, "sim", args.config, "wake", "--corner", args.corner, "--samples", str(args.samples),
+               "--seed", str(args.seed), "--at", f"lo_emf={emf:g}", "--at", f"t_en={args.asleep:g}", "--at", f"t_run={args.record:g}",
                "--at", f"final_window={args.final:g}", "-j", args.jobs]
     run = simulate(command, pathlib.Path(args.out) / args.corner)
     verdicts = judge(run.values(), run.statuses(), config, judged_by)
@@ -636,7 +636,7 @@ def wake_lo(args):
         text += f"{fault}.\n\n"
     text += title("Rule for the LO", "-") + "\n"
     if held:
-        text += (f"With the LO at its final level from EN's rise, the IF outputs are within {if_row.limit} of their final DC "
+        text += (f"With the LO at its final level from EN's rise, the IF outputs are within {if_row.max:g} {if_row.unit} of their final DC "
                  f"{t_check * 1e6:g} us after EN on the nominal run and on every sample (worst {worst_if.value:.3g} mV, "
                  f"{place(worst_if.where, config.corners)}). The mixer's DC step then lands while SETTLE holds the coupling "
                  "capacitors, from its rise 8 clock cycles after EN to its fall 12 cycles after EN. "
@@ -644,7 +644,7 @@ def wake_lo(args):
                  "A later start, up to SETTLE's rise, was not run.\n\n")
     else:
         text += ("These runs do not show that an LO started at EN's rise leaves the IF outputs within "
-                 f"{if_row.limit} of their final DC {t_check * 1e6:g} us after EN, so they support no rule on the LO's start.\n\n")
+                 f"{if_row.max:g} {if_row.unit} of their final DC {t_check * 1e6:g} us after EN, so they support no rule on the LO's start.\n\n")
     text += runs_section([run], "wake-lo")
     return finish(args.doc, text, verdicts, faults)
 
