@@ -3,9 +3,8 @@ Weyquad wake-up from power-down, LO static or started at EN's rise
 .param period = 62.5n           $ 16 MHz
 .param t_en = 2u                $ asleep before EN rises
 .param t_check = {t_en + 1.5u}
-.param t_run = 12u              $ ten coupling time constants after the check
-.param t_end = {t_en + t_run}
-.param final_window = {period}
+.param t_end = {t_en + 12u}     $ ten coupling time constants after the check
+.param final_window = 62.5n       $ one clock period
 * The LO is static unless lo_emf is set: each leg's peak EMF, started at EN's rise.
 .param lo_emf = 0
 .param flo = 1.216e9
@@ -14,7 +13,7 @@ Weyquad wake-up from power-down, LO static or started at EN's rise
 .csparam t_check = {t_check}
 .csparam t_end = {t_end}
 .csparam t_check_from = {t_check - period}
-.csparam t_end_from = {t_end - final_window}
+.csparam final_window = {final_window}
 .csparam lo_running = {lo_emf > 0 ? 1 : 0}
 .csparam max_step = {max_step}
 .csparam t_en = {t_en}
@@ -124,7 +123,7 @@ set comparisons = ( wake )
 let wake_window = vector(4)
 let wake_window[0] = t_check_from
 let wake_window[1] = t_check
-let wake_window[2] = t_end_from
+let wake_window[2] = t_end - final_window
 let wake_window[3] = t_end
 .endc
 

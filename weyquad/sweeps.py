@@ -584,7 +584,7 @@ def wake_lo(args):
     flo = deck_parameter(WAKE_DECK, "flo")
     t_check = 1.5e-6
     command = [args.signoff, "sim", args.config, "wake", "--corner", args.corner, "--samples", str(args.samples),
-               "--seed", str(args.seed), "--at", f"lo_emf={emf:g}", "--at", f"t_en={args.asleep:g}", "--at", f"t_run={args.record:g}",
+               "--seed", str(args.seed), "--at", f"lo_emf={emf:g}", "--at", f"t_en={args.asleep:g}", "--at", f"t_end={args.asleep + args.record:g}",
                "--at", f"final_window={args.final:g}", "-j", args.jobs]
     run = simulate(command, pathlib.Path(args.out) / args.corner)
     verdicts = judge(run.values(), run.statuses(), config, judged_by)
