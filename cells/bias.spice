@@ -5,12 +5,11 @@ xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE INPUT
-* The pin is opened in sleep rather than shunted, so that an SoC whose source stays on
-* feeds nothing into the sleeping macro. The switch closes the diode's gate-drain link
-* instead of sitting in the 10 uA path: it carries no DC current, so its resistance
-* costs no pin voltage at slow_cold, where a series gate at 0.75 V is near cut-off.
-* In sleep the gates are held at VSS, so the diode is off, no mirror floats on and the
-* wake-up starts from a known state.
+* The pin is opened in sleep, not shunted, so that an SoC whose source stays on feeds
+* nothing into the sleeping macro. The switch sits in the diode's gate-drain link, not
+* in the 10 uA path, because a series gate at the diode's 0.75 V is near cut-off at
+* slow_cold. In sleep the mirror gates are held at VSS, so the diode is off and no
+* mirror can float on.
 xref IREF RD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA from the SoC, long for matching
 xrefn IREF EN RD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with xrefp 6 kohm at tt, 37 kohm at slow_cold
 xrefp IREF ENB RD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -325,3 +325,17 @@ Settled wake figure read as a missing unit prefix
   reported the wake_if row as not measured, taking the small figure for one printed
   without its prefix. The wake, sleep and gainstep benches now list their settled
   and leakage figures in ``as_printed``.
+
+Shared measurement lost its loops in plain ngspice
+  The settling measurement of the wake and gainstep benches is one ``.control``
+  block in ``benches/settling.spice``. Included by plain ngspice in a small test
+  deck, its ``foreach`` loops never ran and the worst figure stayed 0. signoff
+  writes every ``.include`` of a bench into its run deck, and there the loops run
+  and print each block's figure by name. The benches are therefore run through
+  signoff only.
+
+Wake parameters that signoff could not set
+  ``signoff sim wake --at final_window=...`` stopped with "the deck of bench wake
+  never uses {final_window}", although the deck used it inside a larger expression.
+  signoff looks for the parameter alone in braces, so the wake deck now passes
+  ``{final_window}`` and ``{t_end}`` to its control block as they are.
