@@ -314,12 +314,6 @@ Pin switch near cut-off at slow_cold
   current and the pin sits at the diode's own voltage. It measures 6 kohm at tt
   and 37 kohm at slow_cold, which only slows the gate node by about 15 ns.
 
-Ideal reference on an opened pin
-  An ideal 10 uA source has nowhere to go once the pin is opened, so ngspice would
-  drive the pin towards megavolts through gmin. The sleep, wake, gainstep and model
-  wake decks take IREF from a PMOS mirror on the SoC's supply (L = 4 um, 1.3 to
-  11 Mohm at the pin), which runs into its supply instead.
-
 Settled wake figure read as a missing unit prefix
   At tt the wake bench's IF error is 0.157 mV against 10 mV, and signoff sim
   reported the wake_if row as not measured, taking the small figure for one printed
