@@ -6,12 +6,19 @@
 let bias_error_pct = 0
 let if_error_mv = 0
 let settling_failed = 0
+let run_end = time[length(time) - 1]
 
 foreach comparison $comparisons
   let check_from = {$comparison}_window[0]
   let check_to = {$comparison}_window[1]
   let final_from = {$comparison}_window[2]
   let final_to = {$comparison}_window[3]
+
+  * An aborted transient ends early, and meas then reads 0 past its end.
+  if run_end lt final_to - 1p
+    echo "{$comparison}: the transient stopped at $&run_end s"
+    let settling_failed = 1
+  end
 
   * SUPPLY CURRENTS
   foreach block $blocks
