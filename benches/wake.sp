@@ -8,8 +8,9 @@ Weyquad wake-up from power-down, LO static or started at EN's rise
 * The LO is static unless lo_emf is set: each leg's peak EMF, started at EN's rise.
 .param lo_emf = 0
 .param flo = 1.216e9
-* A running LO needs steps of 20 ps, 41 to its period.
-.param max_step = {lo_emf > 0 ? 20p : 0.25n}
+* A running LO needs short steps. At 20 ps the step collapsed on a clock edge at 1 us
+* on every trial, with trapezoidal and with Gear integration. 25 ps gives 33 to its period.
+.param max_step = {lo_emf > 0 ? 25p : 0.25n}
 .csparam t_check = {t_check}
 .csparam t_end = {t_end}
 .csparam t_check_from = {t_check - period}

@@ -621,7 +621,7 @@ def wake_lo(args):
             + f"(``--seed {args.seed}``) with both LO legs started at EN's rise, {emf:g} V peak EMF each through 50 ohm, "
             + f"in antiphase at {flo / 1e9:g} GHz (8 dBm available in total). "
             + f"Each run starts asleep, EN rises after {args.asleep * 1e6:g} us, and the run records {args.record * 1e6:g} us after EN. "
-            + "Steps of 20 ps keep the LO resolved, so the time asleep is cut from the wake testbench's 2 us. "
+            + "Steps of 25 ps keep the LO resolved, so the time asleep is cut from the wake testbench's 2 us. "
             + f"The IF outputs' DC at {t_check * 1e6:g} us after EN, "
             + "averaged over the clock period that ends there, is compared with their mean over the last "
             + f"{args.final * 1e6:g} us of the record, each side and each pair, and the worst is judged against "
