@@ -8,8 +8,8 @@ Weyquad wake-up from power-down, LO static or started at EN's rise
 * The LO is static unless lo_emf is set: each leg's peak EMF, started at EN's rise.
 .param lo_emf = 0
 .param flo = 1.216e9
-* A running LO needs short steps. At 20 ps the step collapsed on a clock edge at 1 us
-* on every trial, with trapezoidal and with Gear integration. 25 ps gives 33 to its period.
+* A running LO needs short steps. At 20 ps the step collapsed on a clock edge near 1 us,
+* with trapezoidal and with Gear integration alike. 25 ps gives 33 to an LO period.
 .param max_step = {lo_emf > 0 ? 25p : 0.25n}
 .csparam t_check = {t_check}
 .csparam t_end = {t_end}

@@ -333,3 +333,15 @@ Wake parameters that signoff could not set
   never uses {final_window}", although the deck used it inside a larger expression.
   signoff looks for the parameter alone in braces, so the wake deck now passes
   ``{final_window}`` and ``{t_end}`` to its control block as they are.
+
+Wake-up with the LO running stopped at a clock edge
+  The first ``make wake-lo`` runs, with the LO started at EN's rise and steps of
+  at most 20 ps, stopped with "Timestep too small" on a probe branch of the Q IF
+  amplifier, 0.47 us after EN at a falling clock edge. The settling measurement
+  then read 0 past the end of the aborted transient and printed 0 % and 0 mV.
+  Gear integration stopped at the next clock edge instead, and neither a shunt
+  capacitance of 0.1 fF on every node, 100 Newton iterations a step nor a larger
+  breakpoint spacing changed the failing instant. Steps of at most 15 ps and 25 ps
+  went through, so the failure is tied to the 20 ps grid. The wake deck now takes
+  25 ps with the LO running, and the settling measurement fails when the transient
+  ends before its windows.
