@@ -343,6 +343,5 @@ Wake-up with the LO running stopped at a clock edge
   capacitance of 0.1 fF on every node, 100 Newton iterations a step nor a larger
   breakpoint spacing changed the failing instant. Steps of at most 15 ps got past
   both edges, and 25 ps ran through a short trial to 1.3 us, so the failure follows
-  to the 20 ps grid. The wake deck now takes
-  25 ps with the LO running, and the settling measurement fails when the transient
-  ends before its windows.
+  the 20 ps grid. The wake deck now takes 25 ps with the LO running, and the
+  settling measurement fails when the transient ends before its windows.
