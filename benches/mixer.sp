@@ -118,7 +118,8 @@ else
   echo "min_vds_load_v: measurement failed"
 end
 * LOAD SATURATION MARGIN
-* Vds less Vdsat of each PMOS load, averaged over whole IF periods with the tone on
+* Vds less Vdsat of each PMOS load, averaged over whole IF periods. The 10 mV tone at
+* the gm gates is about what a -50 dBm input gives after the LNA's 18.5 dB at tt.
 if load_margin_p_v < 1e98 & load_margin_n_v < 1e98
   let load_margin_v = load_margin_p_v
   if load_margin_n_v < load_margin_v
