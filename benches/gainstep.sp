@@ -24,8 +24,8 @@ vmixq vddmixq 0 {vdd}
 vifi vddifi 0 {vdd}
 vifq vddifq 0 {vdd}
 vref ref 0 {vdd}
-* The SoC's reference is a PMOS mirror on its own supply, with 1.3 to 11 Mohm at the pin
-* over the corners.
+* The SoC's reference is a PMOS mirror on its own supply, with 1.3 Mohm (slow_cold) to
+* 11 Mohm (fast_hot) at the pin.
 iset refdiode 0 10u
 xsocd refdiode refdiode ref ref sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsoco iref refdiode ref ref sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
