@@ -312,7 +312,8 @@ Pin switch near cut-off at slow_cold
   1.29 V and the SoC's PMOS source left saturation and gave 9.17 uA instead of 10.
   The switch now closes the diode's gate-drain link instead, so it carries no DC
   current and the pin sits at the diode's own voltage. It measures 6 kohm at tt
-  and 37 kohm at slow_cold, which only slows the gate node by about 15 ns.
+  and 37 kohm at slow_cold, which with about 0.4 pF of mirror gates adds an
+  estimated 15 ns to the wake-up.
 
 Settled wake figure read as a missing unit prefix
   At tt the wake bench's IF error is 0.157 mV against 10 mV, and signoff sim
