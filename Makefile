@@ -31,6 +31,9 @@ MISMATCH_SEED    ?= 0
 MISMATCH_FRF     ?= 2.44e9
 COMPRESSION_CORNERS ?= tt slow_cold fast_hot
 COMPRESSION_DBM  ?= -50 -45 -40 -35 -30 -25 -20 -15 -10
+WAKE_LO_SAMPLES  ?= 8
+# Each run is a 4 us receiver transient with the LO running, so at most two at a time.
+WAKE_LO_JOBS     ?= 2
 
 # DATASHEET
 VALUES_DIR       ?= build/signoff
@@ -46,7 +49,7 @@ PLOTS            ?= $(PYTHON) scripts/plots.py
 export TMPDIR := /tmp
 
 .PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch flow \
-        datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep \
+        wake-lo datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep \
         compression plot-compression
 
 all: rx
@@ -123,6 +126,11 @@ mismatch:
 compression: build
 	$(PYTHON) -m weyquad.compression --signoff $(SIGNOFF) -j $(SWEEP_JOBS) --out build/sweeps/compression \
 	  --doc doc/compression.rst --corners $(COMPRESSION_CORNERS) --dbm $(COMPRESSION_DBM)
+
+# The wake bench with the LO started at EN's rise
+wake-lo: build
+	$(PYTHON) -m weyquad.sweeps --signoff $(SIGNOFF) -j $(WAKE_LO_JOBS) --out build/sweeps/wake_lo --doc doc/wake_lo.rst \
+	  wake-lo --corner tt --samples $(WAKE_LO_SAMPLES) --seed $(MISMATCH_SEED)
 
 # DATASHEET
 # The row table comes from the values.csv that signoff run leaves for each configuration.

@@ -358,3 +358,54 @@ High gain lost at the switched cascode gate
   steering cascode the cell read 18.43 dB, and a narrower steering pair (4.8 and
   43.2 um) gained nothing. The gate MIM is now 4 pF, which gives 18.44 dB and
   -23.8 dB. An 8 pF MIM would give 18.47 dB for twice the area and was not taken.
+
+Power-down and gain control
+---------------------------
+
+IREF shunted to VSS in sleep
+  The bias block pulled the IREF pin to VSS when EN was low. The power-down row
+  excludes the bench reference, but an SoC whose 10 uA source stays on then fed those
+  10 uA into the sleeping macro, five times the specification's 2 uA. The pin is now
+  opened in sleep and the sleep bench reads its current: 42 pA at fast_hot.
+
+Pin switch near cut-off at slow_cold
+  The first pin switch was a transmission gate in series with the reference diode
+  (NMOS 2/0.5 um, PMOS 4/0.5 um). At slow_cold the diode sits at 0.73 V, where
+  neither half has much gate drive: the gate measured 61 kohm, the pin rose to
+  1.29 V and the SoC's PMOS source left saturation and gave 9.17 uA instead of 10.
+  The switch now closes the diode's gate-drain link instead, so it carries no DC
+  current and the pin sits at the diode's own voltage. It measures 6 kohm at tt
+  and 37 kohm at slow_cold, which with about 0.4 pF of mirror gates adds an
+  estimated 15 ns to the wake-up.
+
+Settled wake figure read as a missing unit prefix
+  At tt the wake bench's IF error is 0.157 mV against 10 mV, and signoff sim
+  reported the wake_if row as not measured, taking the small figure for one printed
+  without its prefix. The wake, sleep and gainstep benches now list their settled
+  and leakage figures in ``as_printed``.
+
+Shared measurement lost its loops in plain ngspice
+  The settling measurement of the wake and gainstep benches is one ``.control``
+  block in ``benches/settling.spice``. Included by plain ngspice in a small test
+  deck, its ``foreach`` loops never ran and the worst figure stayed 0. signoff
+  writes every ``.include`` of a bench into its run deck, and there the loops run
+  and print each block's figure by name. The benches are therefore run through
+  signoff only.
+
+Wake parameters that signoff could not set
+  ``signoff sim wake --at final_window=...`` stopped with "the deck of bench wake
+  never uses {final_window}", although the deck used it inside a larger expression.
+  signoff looks for the parameter alone in braces, so the wake deck now passes
+  ``{final_window}`` and ``{t_end}`` to its control block as they are.
+
+Wake-up with the LO running stopped at a clock edge
+  The first ``make wake-lo`` runs, with the LO started at EN's rise and steps of
+  at most 20 ps, stopped with "Timestep too small" on a probe branch of the Q IF
+  amplifier, 0.47 us after EN at a falling clock edge. The settling measurement
+  then read 0 past the end of the aborted transient and printed 0 % and 0 mV.
+  Gear integration stopped at the next clock edge instead, and neither a shunt
+  capacitance of 0.1 fF on every node, 100 Newton iterations a step nor a larger
+  breakpoint spacing changed the failing instant. Steps of at most 15 ps got past
+  both edges, and 25 ps ran through a short trial to 1.3 us, so the failure follows
+  the 20 ps grid. The wake deck now takes 25 ps with the LO running, and the
+  settling measurement fails when the transient ends before its windows.
