@@ -286,3 +286,155 @@ Review of the first landing
      - ``lo2_leakage_mismatch`` (stretch, eight samples at tt): -131.0 dBm worst
        (sample 2) against -139.5 dBm without mismatch. The README states that no
        substrate path is modelled; the datasheet will too.
+
+Review of the built receiver
+----------------------------
+
+A review of the receiver as built, with the filter drawn, read the cells, benches and a
+clean CI run, and made runs outside CI (rx at -40, -30 and -20 dBm, a direct image-tone
+run, and 16 mismatch samples of another seed at tt and slow_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - IEEE Std 802.15.4 asks a receiver to take -20 dBm. In high gain the receiver
+       read 39.8, 39.1 and 32.6 dB at -40, -30 and -20 dBm at tt, with 25 dB of
+       image rejection at -20 dBm. The IF amplifier clips first, then the mixer loads,
+       then the gm pair.
+     - row, product
+     - A low-gain mode ahead of the mixer. LG high steers nine tenths of the LNA's
+       cascode current into VDD through a third cascode of the same finger, so the
+       step is set by a width ratio and holds about 20 dB at every corner. The input
+       match and the tank are untouched, and the input device's own swing at
+       -20 dBm compresses the receiver by about 0.1 dB, so no shunt at the gate was
+       needed.
+     - ``low_gain_conversion_gain``, ``low_gain_compression`` and
+       ``low_gain_image_rejection`` on ``rxlg`` at 2.40 and 2.48 GHz, every corner;
+       ``low_gain_s11`` and ``low_gain_step`` on ``lna``; ``fault_circuit_lg``
+       (steering cascode gated on the wrong phase of LG); ``make compression``
+       (both modes, tt, slow_cold and fast_hot, recorded in the compression note).
+   * - D2
+     - The bias block shunted the IREF pin to VSS in sleep, so an SoC whose 10 uA
+       reference stays on fed 10 uA into the sleeping macro, five times the 2 uA
+       power-down limit, and the row could not see it because it excludes IREF.
+     - row, product
+     - A series switch opens the IREF pin in sleep. The sleep bench feeds IREF from a
+       PMOS mirror on its own supply, a source with a real output impedance, and
+       prints the pin's own current.
+     - ``iref_sleep`` (at most 0.1 uA at fast_hot); ``power_down_current`` and
+       ``sleep_low_gain``; ``wake_bias`` for the wake-up from the opened pin.
+   * - D3
+     - The mixer's PMOS loads kept about 0.35 V of Vds at slow_hot against a Vdsat of
+       0.27 to 0.30 V, which sets the mixer's clip level, and no row looked at it.
+     - margin
+     - The mixer bench prints the smaller load's Vds less its Vdsat from the operating
+       point with a -50 dBm tone.
+     - ``mixer_load_margin`` (at least 0.1 V, every corner).
+   * - D4
+     - The locked mismatch row runs at tt only (34.0 dB worst), while slow_hot has the
+       least margin: 30.6 dB worst of 50 samples.
+     - margin
+     - The eight fixed-seed samples also run at slow_hot.
+     - ``image_rejection_mismatch_slow_hot`` (at least 28 dB) and its stretch row at
+       30 dB; ``make mismatch`` (50 samples at tt and slow_hot).
+   * - D5
+     - The wake rows hold the LO static. When the LO starts, the gm current rises and
+       the mixer's DC steps, and under mismatch an LO that starts after SETTLE has
+       closed would leave tens of millivolts at READY.
+     - margin
+     - The datasheet states that the LO must run at its final level by EN's rise. A
+       wake-up with the LO started at EN's rise runs outside CI.
+     - ``make wake-lo`` (tt and 8 mismatch samples, IF DC at 1.5 us against the mean
+       of the last 0.5 us of a 4 us record), recorded in the wake-lo note: worst
+       9.44 mV (sample 6) against 10 mV.
+   * - D6
+     - The model's receiver noise figure is 9.8 dB at tt and 13.1 dB at fast_hot,
+       against 1.8 dB for the LNA alone, because the tank de-Q'd to a loaded Q near
+       4 leaves the mixer and IF amplifier to dominate. No row judges it.
+     - margin, product
+     - Not fixed here. A later step may raise the tank's loaded Q near 8 with a
+       switched MIM trim of its centre and step the transformer up, which the
+       low-gain mode now makes safe. The model prints the figure at 8 MHz and at the
+       2 MHz channel IF.
+     - The ``model`` bench's ``nf_db`` and ``nf_2mhz_db`` at every corner (printed,
+       not judged).
+   * - D7
+     - The record said more than was run: "full rules" for Magic's DRC, reviews
+       worked "by hand", a filter I-to-Q figure with the opposite sign to the model's
+       and no check that catches a sign slip, no test of the model bench's own
+       arithmetic, CPU times taken from other runs, a hard macro with nothing
+       pending, the plan cited without title and section, and notes saying "we".
+     - margin, record
+     - The README names Magic's DRC deck and lists the checks that signoff leaves out
+       (antenna rules, density rules). The opening of this table says what the
+       reviews were. The filter bench's figure takes the model's sign through
+       ``weyquad.taps``. Every CPU time names its run. ``hard_macro`` stands in
+       ``signoff/pending`` until every block and the top level are drawn. Documents
+       cite "Weyquad architecture" by section, and the generated notes say which make
+       target ran.
+     - ``tests/test_taps.py`` (a Q group lagging by 1 degree reads +1, the I group
+       lagging reads -1); ``tests/test_model_bench.py`` (gate amplitude, gain ratio,
+       settling time, agreement); ``tests/test_notes.py`` (each note's opening
+       against its generator); ``signoff/pending``.
+
+Review of the plan for the gain modes, the channel filter and the drawn switch core
+-----------------------------------------------------------------------------------
+
+One review, by calculation and with no part in the plan, read the specification and
+the plan with its sections on the gain modes, the IF channel filter and the drawn
+switch core. The channel filter and the drawn switch core are not built yet, so the
+rows N1 to N4 name the runs that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A third-order Butterworth with a 1.25 MHz half-bandwidth already deviates
+       1.0 dB from 1.0 to 3.0 MHz at nominal RC. With a code held from 27 C, the
+       resistors' temperature coefficient and 8 % steps leave slow_hot and fast_hot
+       near 1.7 dB and tt near 2.0 dB, against 1.5 dB.
+     - row
+     - A 1.4 MHz half-bandwidth and a 4-bit capacitor bank (CHF_TUNE[3:0], about 4 %
+       steps, at most 2.3 % residual), the code found once at 27 C and held.
+     - Not built. The channel filter's passband row at every corner with the code
+       held (``if_channel_filter`` in ``signoff/pending``).
+   * - N2
+     - Light filter input resistors (40 kohm) add about 1.0 dB to the receiver's
+       noise figure at tt and 1.2 dB at fast_hot, over the filter's 0.5 dB budget.
+     - margin
+     - Input resistors of about 15 kohm a side; the locked rows are then judged with
+       the filter connected.
+     - Not built. The model's noise figure with and without the filter, and the
+       locked gain rows with it connected (``if_channel_filter``).
+   * - N3
+     - A 0.15 mA output OTA clips near -35 dBm in high gain while the IF pins
+       compress near -28 dBm, so a switch point taken from the IF pins would leave
+       the filtered path clipped.
+     - row, product
+     - Output OTAs that swing 1.1 V peak differential at 3 MHz, and the switch point
+       taken from the lower of the IF-pin and CH-output compression points.
+     - ``make compression`` at the IF pins now (high-gain compression point -31.4 dBm
+       at slow_cold, switch to low gain above -37 dBm); at the CH outputs once the
+       filter is built (``if_channel_filter``).
+   * - N4
+     - With the wanted channel at +2 MHz, channel 26 needs an LO of 1.239 GHz and the
+       band's top edge 1.2408 GHz, above the filter row's 1.236 GHz.
+     - row
+     - The LO range becomes 1.196 to 1.241 GHz and the filter row also runs at LO
+       1.241 GHz.
+     - Not built. ``filter_iq_error`` at LO 1.241 GHz in the drawn filter's
+       configuration and the filtered chain at 2.480 GHz come with the channel filter
+       (``if_channel_filter``).
