@@ -14,7 +14,7 @@ Description
 -----------
 
 A cascode LNA with inductive source degeneration drives a 5:4 transformer to
-differential. Two top-LO sub-harmonic mixers, I and Q, take four LO phases each from an
+differential, and takes a step of about 20 dB in low gain (LG high). Two top-LO sub-harmonic mixers, I and Q, take four LO phases each from an
 RC octet-phase polyphase filter and eight linear CMOS inverter buffers. The four switches
 on each shared source node cancel 2LO there. A resistive-feedback IF amplifier follows
 each mixer and drives the IF pair. A bias block mirrors IREF to every block, and a small
@@ -23,7 +23,7 @@ before it raises READY.
 
 .. code-block:: text
 
-                 lna                                   mixer (I)                       ifamp (I)
+                 lna (LG: low gain)                    mixer (I)                       ifamp (I)
    RFIN --[Lg, Cp, cascode, Ls, tank, 5:4 T]--+--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFIP, IFIN
                                               +--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFQP, IFQN
                                                        mixer (Q)                       ifamp (Q)
@@ -56,9 +56,12 @@ Pins
    * - IFQP, IFQN
      - output
      - Q pair, common mode about 0.75 VDD
+   * - LG
+     - input
+     - Low gain, active high. A static level from the SoC's gain control, ignored asleep
    * - IREF
      - input
-     - 10 uA reference current sourced by the SoC
+     - 10 uA reference current sourced by the SoC. The pin is opened in power-down
    * - CLK
      - input
      - 16 MHz clock for the sequencer
@@ -214,6 +217,82 @@ nothing added to -11.7 dB at 300 fF.
 
 Where more capacitance is expected, the match must be restored outside the macro.
 
+Gain modes
+----------
+
+LG high selects low gain. The LNA's cascode is split into three parts of one finger
+size. In high gain the tank takes the current of all but the steering part, and in low
+gain a steering cascode whose drain is on VDD takes nine tenths of it, so the step is
+set by a width ratio and stays near 20 dB at every corner. The input match and the tank
+are the same in both modes, and the mixers, LO path and IF amplifiers do not change.
+
+.. figure:: plot_compression.png
+
+   Conversion gain and image rejection at 2.44 GHz against the available RF input in
+   high gain (solid) and low gain (dashed) at tt, slow_cold and fast_hot. Made by
+   ``make plot-compression`` from the rx runs of ``make compression`` (filter
+   extracted, other blocks schematic). The dashed black line is the specification's
+   28 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 24 22
+
+   * - Corner
+     - Mode
+     - Gain at -50 dBm
+     - Input 1 dB compression
+     - Image rejection at -20 dBm
+   * - tt
+     - high gain
+     - 39.7 dB
+     - -29.3 dBm
+     - 25.5 dB
+   * - tt
+     - low gain
+     - 19.6 dB
+     - above -10 dBm
+     - 48.4 dB
+   * - slow_cold
+     - high gain
+     - 41.4 dB
+     - -31.4 dBm
+     - 40.0 dB
+   * - slow_cold
+     - low gain
+     - 21.4 dB
+     - -11.0 dBm
+     - 44.4 dB
+   * - fast_hot
+     - high gain
+     - 35.8 dB
+     - -25.2 dBm
+     - 29.2 dB
+   * - fast_hot
+     - low gain
+     - 15.5 dB
+     - above -10 dBm
+     - 57.4 dB
+
+The figures come from ``make compression`` (``doc/compression.rst``), which sweeps the
+input from -50 to -10 dBm in 5 dB steps. In high gain the receiver compresses first in
+the IF amplifier and then in the mixer loads, and above about -20 dBm its gain
+collapses. In low gain it compresses by at most 0.1 dB at the standard's largest input
+of -20 dBm.
+
+The SoC's gain control should switch to low gain when the input rises above -37 dBm and
+back to high gain when it falls under -43 dBm. The upper point lies 5 dB under the
+lowest high-gain compression point (-31.4 dBm at slow_cold), and the 6 dB of hysteresis
+covers the RSSI error and the step's spread over the corners.
+
+LG may change while the receiver is awake, typically once in a packet's preamble. The
+SoC must discard the IF for 1 us after each change. The ``gainstep`` testbench steps LG
+low to high and back with the LO static and reads the IF outputs' DC and every bias 1 us
+after each change against their final values (rows gain_switch_if and gain_switch_bias
+in the table above). Power in low gain is not above the high-gain power, and the
+low-gain noise figure of the LNA alone is about 11 dB at tt (``lna`` testbench,
+printed, not judged).
+
 LO drive
 --------
 
@@ -279,16 +358,23 @@ against the values 12 us after EN.
    (filter extracted, other blocks schematic, sequencer from cell netlists). Without
    mismatch the differential outputs stay within 1 uV and are not shown.
 
-The IF outputs are not valid before READY. The wake rows were simulated with the LO
-static. The receiver testbenches start with the LO running and SETTLE closed for
-0.15 us, and a wake-up with the LO starting during the sequence was not simulated.
+The IF outputs are not valid before READY. The wake rows are simulated with the LO
+static. When the LO starts, the mixers' gm current rises and their DC steps, and under
+mismatch that step reaches the IF outputs. ``make wake-lo`` (``doc/wake_lo.rst``) runs
+the wake testbench with the LO started at EN's rise at tt and on 8 mismatch samples.
+The IF outputs are then within 10 mV of their final DC 1.5 us after EN on every run,
+with 9.44 mV on the worst sample. The LO must therefore run at its final level by EN's
+rise, so that its step is stored on the coupling capacitors while SETTLE is high. A
+later start was not simulated.
 
 Power-down
 ----------
 
 EN low clears every flop of the sequencer at once, with or without CLK, so bias_en,
-rf_en, SETTLE and READY fall together and every bias branch opens. IREF is then shunted
-to VSS inside the macro. RST_N low clears the sequencer in the same way.
+rf_en, SETTLE and READY fall together and every bias branch opens. A series switch
+then opens the IREF pin, so an SoC whose reference stays on feeds no current into the
+sleeping macro (row iref_sleep). LG is ignored, and the power-down current holds with
+LG high (row sleep_low_gain). RST_N low clears the sequencer in the same way.
 
 The power-down current row of the table is taken 2 us after EN falls, with CLK and the
 LO stopped on EN's fall and IREF excluded. The SoC should stop CLK with EN, because a
@@ -320,4 +406,5 @@ What was not simulated
   of the pad sweep.
 - Mismatch is covered by 8 fixed-seed samples at tt in sign-off, and by 50 samples at
   tt and slow_hot in ``make mismatch`` (``doc/mismatch.rst``).
-- Linearity (compression and intercept points) and blocking were not simulated.
+- Compression was simulated at 2.44 GHz only, at three corners and without mismatch
+  (``make compression``). Intercept points and blocking were not simulated.

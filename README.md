@@ -10,7 +10,7 @@ sequencer wakes the receiver from power-down in 1.5 us. The integrator's view is
 `doc/datasheet.rst`.
 
 ```
-              lna                                   mixer (I)                       ifamp (I)
+              lna (LG: low gain)                    mixer (I)                       ifamp (I)
 RFIN --[Lg, Cp, cascode, Ls, tank, 5:4 T]--+--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFIP, IFIN
                                            +--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFQP, IFQN
                                                     mixer (Q)                       ifamp (Q)
@@ -162,6 +162,27 @@ must then fail:
 | `fault_circuit` | the IF coupling MIMs drawn a decade short (9.85 um for 98.5 um) | `if_flatness` |
 | `fault_circuit_model_s11`, `fault_circuit_model_gain` | the LNA's Cp drawn 85 um long for 8.5 um (about 1.5 pF for 0.15 pF) | `s11`, and `model_gain` (the model's own gain, at least 30 dB at every corner) |
 | `fault_logic` | the sequencer's output flops cleared on the clock edge instead of at once | `sequencer_bench` |
+| `fault_circuit_lg` | the LNA's steering cascode gated from the high-gain gate signal instead of the low-gain one, so it steers in high gain and not in low gain | `low_gain_step` |
+
+## Gain modes
+
+LG high selects low gain. The LNA's cascode is split into three parts of one 2.4 um
+finger: 47 fingers conduct in high gain only, 3 in both modes, and 27, whose drains are
+on VDD, in low gain only. Low gain thus takes nine tenths of the input device's current
+away from the tank, and the step is set by a width ratio, about 20 dB at every corner.
+The input match, tank and every later block are the same in both modes. The input device
+still sees the whole swing of a -20 dBm input, but the receiver compresses by only
+about 0.1 dB there, so no shunt at the gate node is needed. Two small NOR gates of EN
+and LG drive the switched cascode gates, so EN low turns every branch off whatever LG
+is.
+
+The SoC switches to low gain above -37 dBm and back to high gain under -43 dBm, from
+the lowest high-gain compression point of `make compression` (-31.4 dBm at slow_cold)
+less 5 dB, with 6 dB of hysteresis. It discards the IF for 1 us after each change of LG,
+which the `gainstep` bench covers. The LO must run at its final level by EN's rise
+(`make wake-lo`).
+
+![Gain and image rejection against input level](doc/plot_compression.png)
 
 ## The drawn filter
 
@@ -248,6 +269,8 @@ Every run below was made with the buffer feedback MIM at 2.95 um.
 | `make lna-curves` | the LNA's S11 and noise figure from 2.30 to 2.60 GHz at the four locked corners (schematic) | 8 figures met | `doc/lna_curves.rst` |
 | `make pad-s11` | the LNA with 0 to 300 fF added from RFIN to VSS in 50 fF steps at the four locked corners (schematic) | 28 figures met; S11 at most -11.7 dB (fast_hot, 300 fF) | `doc/pad_s11.rst` |
 | `make wake-trace` | the wake bench at tt with its record kept | 2 figures met; SETTLE from 501 to 751 ns and READY at 1500.5 ns after EN | `doc/wake_trace.rst` |
+| `make compression` | rx at 2.44 GHz in high and low gain, -50 to -10 dBm in 5 dB steps, at tt, slow_cold and fast_hot | input 1 dB compression point in high gain -29.3 dBm at tt, -31.4 dBm at slow_cold and -25.2 dBm at fast_hot; in low gain above -10 dBm at tt and fast_hot and -11.0 dBm at slow_cold. At -20 dBm low gain compresses by at most 0.1 dB and keeps at least 44.4 dB of image rejection. Switch to low gain above -37 dBm, back under -43 dBm | `doc/compression.rst` |
+| `make wake-lo` | the wake bench with the LO started at EN's rise, at tt and on 8 mismatch samples, IF DC at 1.5 us against the mean of the last 0.5 us of a 4 us record | 18 figures met; IF DC error at most 9.44 mV (sample 6) against 10 mV | `doc/wake_lo.rst` |
 | `make flow` | the sequencer through the stock OpenROAD flow, as the `seq_flow` bench runs it | no routing violation, worst slack 0.202 ns (hold, fast corner) | build/flow |
 
 `make plots` redraws the datasheet's plots in `doc/` from the records that `make
@@ -272,7 +295,8 @@ coupling through the substrate to RFIN is not in them.
 | RFIN | input | RF, single-ended, 50 ohm, 2.40 to 2.4835 GHz, DC-blocked inside |
 | LOP, LON | input | LO, 1.196 to 1.238 GHz, 8 dBm available in total: two antiphase legs of 1.12 V peak EMF, each through 50 ohm; no DC |
 | IFIP, IFIN, IFQP, IFQN | output | IF pairs, each loaded by 10 kohm in parallel with 2 pF across the pair; common mode about 0.75 VDD |
-| IREF | input | 10 uA reference current sourced by the SoC |
+| LG | input | low gain, active high; a static level from the SoC's gain control, which may change it while awake; ignored asleep |
+| IREF | input | 10 uA reference current sourced by the SoC; the pin is opened in sleep |
 | CLK | input | 16 MHz clock, started with EN rising and stopped with EN falling |
 | RST_N | input | reset, active low, asynchronous |
 | EN | input | wake request; its fall powers down at once, with or without CLK |
@@ -294,12 +318,12 @@ netlist and ties the supply pins to VDD.
 
 | cell | what it is |
 |---|---|
-| `lna` | cascode LNA, 240 um input device at about 2.7 mA, Lg, Cp, Ls by power-constrained simultaneous noise and impedance match, primary de-Q'd to a loaded Q near 4, 5:4 centre-tapped transformer |
+| `lna` | cascode LNA, 240 um input device at about 2.7 mA, Lg, Cp, Ls by power-constrained simultaneous noise and impedance match, primary de-Q'd to a loaded Q near 4, 5:4 centre-tapped transformer; the cascode is split so that LG high steers nine tenths of the current into VDD (about 20 dB of step) |
 | `ppf` | three-stage RC octet-phase filter of unit resistors (1.97 kohm) and unit MIMs (53 fF); stage 2 splits with equal units on every output. Drawn by `layout/ppf.py` |
 | `lobuf` | linear CMOS inverter with capacitive feedback, current from a starving PMOS on IBUF, AC-coupled to two switch gates biased at VLO |
 | `mixer` | top-LO sub-harmonic mixer, gm pair without tail, two shared source nodes of four switches, 2 um PMOS loads, 3 kohm CM-sense pair, two-path CMFB |
 | `ifamp` | coupling capacitors (19 pF), Rin 29 kohm, Rf 78 kohm around a one-stage fully differential OTA with CMFB; SETTLE shorts Rin and Rf |
-| `bias` | IREF mirrors, replicas for VB, VCT and VLO, VCM at 0.75 VDD, PMOS units for IBUF and VBP |
+| `bias` | IREF mirrors behind a series switch that opens the pin in sleep, replicas for VB, VCT and VLO, VCM at 0.75 VDD, PMOS units for IBUF and VBP |
 | `rtl/seq.sv` | wake-up sequencer: two-flop synchroniser on EN's rise, then a count; EN or RST_N low clears every flop at once |
 
 The mixer and the IF amplifier each hold zero-volt sources at the points where the
