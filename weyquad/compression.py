@@ -1,4 +1,3 @@
-import argparse
 import math
 import pathlib
 import sys
@@ -153,12 +152,7 @@ def compression(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m weyquad.compression")
-    parser.add_argument("--signoff", default="signoff")
-    parser.add_argument("-j", dest="jobs", default="3")
-    parser.add_argument("--out", required=True, help="folder for the runs; each corner gets one below it")
-    parser.add_argument("--doc", required=True)
-    parser.add_argument("--config", default="sweeps/weyquad.toml")
+    parser = sweeps.sweep_parser("weyquad.compression")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--dbm", nargs="+", type=float, required=True)
     parser.add_argument("--strong", type=float, default=-20.0, help="the standard's largest input, in dBm")

@@ -678,13 +678,19 @@ def finish(doc, text, verdicts, faults):
     return 1 if unmeasured or faults else 0
 
 
-def parse(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m weyquad.sweeps")
+def sweep_parser(module):
+    """Arguments that every sweep command takes."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("-j", dest="jobs", default="3")
     parser.add_argument("--out", required=True, help="folder for the runs; each signoff sim gets one below it")
     parser.add_argument("--doc", required=True)
     parser.add_argument("--config", default="sweeps/weyquad.toml")
+    return parser
+
+
+def parse(argv=None):
+    parser = sweep_parser("weyquad.sweeps")
     targets = parser.add_subparsers(dest="target", required=True)
 
     crossing = targets.add_parser("crossings")
