@@ -320,6 +320,9 @@ run, and 16 mismatch samples of another seed at tt and slow_hot).
        ``low_gain_s11`` and ``low_gain_step`` on ``lna``; ``fault_circuit_lg``
        (steering cascode gated on the wrong phase of LG); ``make compression``
        (both modes, tt, slow_cold and fast_hot, recorded in the compression note).
+       In the CI run of 2026-12-23 low gain reads 15.2 to 21.8 dB, at most 0.15 dB
+       of compression and at least 43.4 dB of image rejection at -20 dBm, and a
+       step of 20.0 to 20.3 dB.
    * - D2
      - The bias block shunted the IREF pin to VSS in sleep, so an SoC whose 10 uA
        reference stays on fed 10 uA into the sleeping macro, five times the 2 uA
@@ -328,22 +331,25 @@ run, and 16 mismatch samples of another seed at tt and slow_hot).
      - A series switch opens the IREF pin in sleep. The sleep bench feeds IREF from a
        PMOS mirror on its own supply, a source with a real output impedance, and
        prints the pin's own current.
-     - ``iref_sleep`` (at most 0.1 uA at fast_hot); ``power_down_current`` and
-       ``sleep_low_gain``; ``wake_bias`` for the wake-up from the opened pin.
+     - ``iref_sleep`` (at most 0.1 uA at fast_hot, 42 pA in the CI run);
+       ``power_down_current`` and ``sleep_low_gain``; ``wake_bias`` for the wake-up
+       from the opened pin.
    * - D3
      - The mixer's PMOS loads kept about 0.35 V of Vds at slow_hot against a Vdsat of
        0.27 to 0.30 V, which sets the mixer's clip level, and no row looked at it.
      - margin
      - The mixer bench prints the smaller load's Vds less its Vdsat from the operating
        point with a -50 dBm tone.
-     - ``mixer_load_margin`` (at least 0.1 V, every corner).
+     - ``mixer_load_margin`` (at least 0.1 V, every corner; 0.14 V at slow_hot in
+       the CI run).
    * - D4
      - The locked mismatch row runs at tt only (34.0 dB worst), while slow_hot has the
        least margin: 30.6 dB worst of 50 samples.
      - margin
      - The eight fixed-seed samples also run at slow_hot.
      - ``image_rejection_mismatch_slow_hot`` (at least 28 dB) and its stretch row at
-       30 dB; ``make mismatch`` (50 samples at tt and slow_hot).
+       30 dB, 32.3 dB worst (sample 6) in the CI run; ``make mismatch`` (50 samples
+       at tt and slow_hot).
    * - D5
      - The wake rows hold the LO static. When the LO starts, the gm current rises and
        the mixer's DC steps, and under mismatch an LO that starts after SETTLE has

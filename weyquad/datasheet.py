@@ -8,7 +8,7 @@ import tomllib
 from . import sweeps
 
 TYPICAL = "tt"
-RECEIVER_BENCHES = ("rx", "chain", "leak", "sleep", "wake", "lolevel")
+RECEIVER_BENCHES = ("rx", "rxlg", "chain", "leak", "sleep", "wake", "gainstep", "lolevel")
 SCHEMATIC_BENCHES = ("lna", "mixer", "ifamp", "loops")
 LOGIC_BENCHES = {"seq_bench": "RTL simulation (Icarus)", "seq_reset": "RTL simulation (Icarus)", "seq_flow": "OpenROAD flow"}
 CONDITION_NAMES = {"frf": ("", 1e9, "GHz"), "flo": ("LO ", 1e9, "GHz"), "temp": ("", 1, "C"), "vdd": ("", 1, "V")}

@@ -22,7 +22,7 @@ IREF --[bias]--> VB, VCT, VLO, VCM, IBUF, VBP       CLK, RST_N, EN --[seq]--> bi
 ## Results
 
 Every figure below comes from one `signoff run signoff/weyquad.toml` on 2026-12-23, in CI on a clean clone. The
-receiver benches (rx, chain, leak, sleep, wake) and the LO-level bench simulate the
+receiver benches (rx, rxlg, chain, leak, sleep, wake, gainstep) and the LO-level bench simulate the
 polyphase filter from its drawn layout, extracted by Magic with capacitance only, and
 every other block from its schematic, with junction areas and estimated wire and MIM
 bottom-plate loads. A figure is marked *filter extracted* where its bench holds the
@@ -35,21 +35,21 @@ fast_hot) and, where the row has them, the three RF frequencies.
 
 | row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
-| conversion gain, 8 MHz test IF | at least 30 dB | 39.8 dB at 2.44 GHz | 35.7 dB, fast_hot 2.40 GHz | `rx` | filter extracted |
-| image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.3 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
-| image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.0 dB, sample 1 | `rx`, tt, 2.44 GHz | filter extracted |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -24.4 dB | -16.2 dB, fast_hot | `lna` | schematic |
-| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.79 dB | 2.35 dB, slow_hot | `lna` | schematic, .noise estimate |
+| conversion gain, 8 MHz test IF | at least 30 dB | 39.7 dB at 2.44 GHz | 35.6 dB, fast_hot 2.40 GHz | `rx` | filter extracted |
+| image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.4 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
+| image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.7 dB, sample 3 | `rx`, tt, 2.44 GHz | filter extracted |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -23.8 dB | -16.8 dB, fast_hot | `lna` | schematic |
+| LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.81 dB | 2.38 dB, slow_hot | `lna` | schematic, .noise estimate |
 | active power | at most 20 mW | 14.7 mW | | `chain` | filter extracted |
 | power-down current | at most 2 uA | 0.16 uA | 0.20 uA, fast_hot | `sleep` | filter extracted |
 | bias error 1.5 us after EN | at most 1 % | 0.09 % | 0.39 %, slow_hot | `wake` | filter extracted |
-| IF DC error 1.5 us after EN | at most 10 mV | 0.16 mV | 0.48 mV, slow_hot | `wake` | filter extracted |
-| IF DC error, 8 mismatch samples | at most 10 mV | | 0.94 mV, sample 6 | `wake`, tt | filter extracted |
-| 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.8 dB | 35.6 dB, fast_hot | `chain` | filter extracted |
+| IF DC error 1.5 us after EN | at most 10 mV | 0.15 mV | 0.46 mV, slow_hot | `wake` | filter extracted |
+| IF DC error, 8 mismatch samples | at most 10 mV | | 1.64 mV, sample 2 | `wake`, tt | filter extracted |
+| 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.7 dB | 35.6 dB, fast_hot | `chain` | filter extracted |
 | IF amplifier phase margin | at least 45 deg | 81.8 deg | 79.4 deg, slow_cold | `loops` | schematic |
 | worst CMFB phase margin | at least 45 deg | 73.2 deg | 62.8 deg, slow_cold | `loops` | schematic |
-| 2LO leakage at RFIN (stretch) | at most -70 dBm | -139.4 dBm | -135.5 dBm, slow_hot | `leak` | filter extracted, no mismatch, no substrate path |
-| model against transistors, 2.44 GHz | at most 1 dB | 0.27 dB | 0.65 dB, slow_hot | `model` | model against rx, filter extracted |
+| 2LO leakage at RFIN (stretch) | at most -70 dBm | -139.3 dBm | -135.5 dBm, slow_hot | `leak` | filter extracted, no mismatch, no substrate path |
+| model against transistors, 2.44 GHz | at most 1 dB | 0.28 dB | 0.65 dB, slow_hot | `model` | model against rx, filter extracted |
 | wake-up to 1 dB of final gain (stretch) | at most 2 us | 1.70 us | 1.78 us, slow_hot | `model` | model |
 | sequencer bench failures | 0 | 0 | | `seq_bench` | RTL, Icarus |
 | sequencer outputs unknown after reset | 0 | 0 | | `seq_reset` | RTL, Icarus |
@@ -63,45 +63,60 @@ with the eight buffers as load.
 
 | project row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
-| filter I-to-Q error, loaded by the buffers | within 1.2 deg | -0.34 deg (LO 1.196 GHz) | -0.77 deg, slow_hot 1.236 GHz | `ppf` in `signoff/ppf.toml` | extracted |
-| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 41.0 dB at 2.40 GHz | `rx` | filter extracted |
-| image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 63.3 dB at 2.40 GHz | `rx` | filter extracted |
-| 2LO leakage at RFIN, 8 mismatch samples (stretch) | at most -70 dBm | | -131.0 dBm, sample 2 | `leak`, tt | filter extracted, no substrate path |
+| filter I-to-Q error, loaded by the buffers | within 1.2 deg | +0.34 deg (LO 1.196 GHz) | +0.77 deg, slow_hot 1.236 GHz | `ppf` in `signoff/ppf.toml` | extracted |
+| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 40.9 dB at 2.40 GHz | `rx` | filter extracted |
+| image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 63.2 dB at 2.40 GHz | `rx` | filter extracted |
+| 2LO leakage at RFIN, 8 mismatch samples (stretch) | at most -70 dBm | | -130.1 dBm, sample 8 | `leak`, tt | filter extracted, no substrate path |
 | smallest switch-gate LO amplitude | at least 0.35 V | 0.43 V | 0.38 V, fast_hot | `lolevel` | filter extracted |
 | gate slope at the 45-degree crossings | at least 0.7 of linear | 0.86 | 0.79, slow_cold | `lolevel` | filter extracted |
 | IF flatness, 1 to 10 MHz | at most 0.5 dB | 0.16 dB | 0.25 dB, fast_hot | `ifamp` | schematic |
 | settling time constant with SETTLE closed | at most 100 ns | 41 ns | 53 ns, slow_hot | `mixer` | schematic |
 | smallest gm pair Vds, LO static | at least 0.2 V | 0.45 V | 0.43 V, fast_hot | `mixer` | schematic |
-| conversion gain of the model, 2.44 GHz | at least 30 dB | 40.1 dB | 36.0 dB, fast_hot | `model` | model |
+| mixer PMOS loads, Vds less Vdsat, -50 dBm tone | at least 0.1 V | 0.24 V | 0.14 V, slow_hot | `mixer` | schematic |
+| conversion gain of the model, 2.44 GHz | at least 30 dB | 40.0 dB | 35.9 dB, fast_hot | `model` | model |
+| model against transistors in low gain, 2.44 GHz | at most 1 dB | 0.25 dB | 0.64 dB, slow_hot | `model` | model against rx, filter extracted |
+| image rejection, 8 mismatch samples at slow_hot | at least 28 dB (stretch 30 dB) | | 32.3 dB, sample 6 | `rx`, slow_hot, 2.44 GHz | filter extracted |
+| low-gain conversion gain, -50 dBm, 2.40 and 2.48 GHz | 12 to 26 dB | 19.5 dB at 2.40 GHz | 15.2 dB, fast_hot 2.40 GHz; 21.8 dB, slow_cold 2.40 GHz | `rxlg` | filter extracted |
+| low-gain compression, -50 less -20 dBm | at most 1 dB | 0.10 dB at 2.40 GHz | 0.15 dB, slow_hot 2.40 GHz | `rxlg` | filter extracted |
+| low-gain image rejection at -20 dBm | at least 28 dB | 48.7 dB at 2.40 GHz | 43.4 dB, slow_hot 2.48 GHz | `rxlg` | filter extracted |
+| low-gain S11, 2.40 to 2.48 GHz | at most -8 dB | -24.0 dB | -15.9 dB, slow_hot | `lna` | schematic |
+| LNA gain step, 2.44 GHz | at least 15 dB | 20.2 dB | 20.0 dB, slow_cold | `lna` | schematic |
+| power-down current with LG high | at most 2 uA | | 0.20 uA, fast_hot | `sleep` | filter extracted |
+| IREF pin current 2 us after EN falls | at most 0.1 uA | | 42 pA, fast_hot | `sleep` | filter extracted |
+| IF DC error 1 us after an LG change | at most 10 mV | 0 mV as printed (1 uV steps) | 0 mV at every corner; 0.002 mV, tt sample 4 | `gainstep` | filter extracted |
+| bias error 1 us after an LG change | at most 1 % | 0.004 % | 0.64 %, slow_cold (the LNA's supply after LG falls) | `gainstep` | filter extracted |
 
 signoff prints these rows as met "on the schematic" whenever any cell of the bench is
 still a schematic. Its notes name the cells simulated from their SPICE netlists (bias,
 lna, lobuf, mixer, ifamp and the sequencer's gates), and ppf is not among them, so the
-filter in `rx`, `chain`, `leak`, `sleep`, `wake` and `lolevel` is the extracted one.
+filter in `rx`, `rxlg`, `chain`, `leak`, `sleep`, `wake`, `gainstep` and `lolevel` is
+the extracted one. The low-gain LNA's own noise figure is printed by the `lna` bench
+(11.1 dB at tt, 12.8 dB at slow_hot) and judged by no row.
 
 Against the gain and power budgets of Weyquad architecture (Budgets) at typical, from the
 same run:
 
 | figure | budget | measured | bench | view |
 |---|---|---|---|---|
-| LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.5 dB | `lna` | schematic |
+| LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.4 dB | `lna` | schematic |
 | mixer, secondary to its output loaded by the IF amplifier | 14 dB | 15.0 dB | `mixer` | schematic |
 | IF amplifier, into 10 kohm and 2 pF, 8 MHz | 6 dB | 6.5 dB | `ifamp` | schematic |
-| whole receiver, 2.44 GHz to 8 MHz | 38 dB | 39.8 dB | `rx` | filter extracted |
+| whole receiver, 2.44 GHz to 8 MHz | 38 dB | 39.7 dB | `rx` | filter extracted |
 | image rejection at 2.44 GHz | 29 dB with the whole I/Q budget used | 48.3 dB without mismatch, 31.9 dB worst of 50 mismatch samples | `rx`, `make mismatch` | filter extracted |
 | active power | 16 mW | 14.7 mW | `chain` | filter extracted |
 
 The drawn filter costs image rejection. The last `signoff run` on the filter's schematic,
 before it was drawn, read 61.2 dB at tt and 36.4 dB on the worst of the eight mismatch
-samples, against 48.3 dB and 34.0 dB now, because the filter's I-to-Q error grew from
--0.10 to -0.34 degrees at tt and to -0.77 degrees at slow_hot.
+samples, against 48.3 dB and 34.7 dB now, because the filter's I-to-Q error grew from
+0.10 to 0.34 degrees at tt and to 0.77 degrees at slow_hot (the filter bench's figure, now
+with the model's sign, so a lagging Q group reads positive).
 
 ## The model
 
 `weyquad/model.py` computes conversion gain, noise figure, image rejection and wake-up
 from block figures, and the `model` bench (`weyquad/model_bench.py`, decks in
-`benches/model/`) simulates those blocks at its own corner before it runs one rx at
-2.44 GHz to compare. The gain is the LNA's gain to the transformer secondary, times the
+`benches/model/`) simulates those blocks at its own corner before it runs rx at
+2.44 GHz in each gain mode to compare. The gain is the LNA's gain to the transformer secondary, times the
 mixer's conversion gain at the switch-gate amplitude that the filter and buffers
 deliver, times the IF amplifier's response at 8 MHz with its coupling pole. The split
 is at the mixer's output node, so the mixer's figure is taken loaded by the IF
@@ -123,15 +138,18 @@ amplifier and the IF figure starts at that node (L1 in `doc/design_review.rst`).
   core from a transient on the sequencer's latest edges, and the decay of the step that
   SETTLE's release leaves on the coupling capacitors.
 
-| corner | model gain | rx gain | cg_error_db | model image rejection | noise figure estimate | wake_1db_us | CPU time |
-|---|---|---|---|---|---|---|---|
-| tt | 40.10 dB | 39.83 dB | 0.27 dB | 49.4 dB | 9.8 dB | 1.70 us | 132 s |
-| slow_cold | 42.01 dB | 41.52 dB | 0.49 dB | 44.7 dB | 8.2 dB | 1.70 us | 147 s |
-| slow_hot | 38.62 dB | 37.97 dB | 0.65 dB | 43.7 dB | 12.2 dB | 1.78 us | 143 s |
-| fast_hot | 35.97 dB | 35.88 dB | 0.09 dB | 55.9 dB | 13.1 dB | 1.60 us | 143 s |
+| corner | model gain | rx gain | cg_error_db | low gain, model | low gain, rx | low_gain_error_db | model image rejection | noise figure estimate, 8 MHz | at 2 MHz | wake_1db_us | CPU time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 39.99 dB | 39.71 dB | 0.28 dB | 19.81 dB | 19.56 dB | 0.25 dB | 49.4 dB | 9.9 dB | 10.4 dB | 1.70 us | 178 s |
+| slow_cold | 41.87 dB | 41.38 dB | 0.49 dB | 21.83 dB | 21.35 dB | 0.48 dB | 44.7 dB | 8.3 dB | 8.8 dB | 1.70 us | 183 s |
+| slow_hot | 38.47 dB | 37.82 dB | 0.65 dB | 18.37 dB | 17.73 dB | 0.64 dB | 43.7 dB | 12.4 dB | 12.8 dB | 1.78 us | 177 s |
+| fast_hot | 35.90 dB | 35.81 dB | 0.09 dB | 15.56 dB | 15.49 dB | 0.08 dB | 55.9 dB | 13.2 dB | 14.0 dB | 1.60 us | 180 s |
 
 All from the `model` bench of the same `signoff run signoff/weyquad.toml`, filter
-extracted and the other blocks schematic. The model's switch-gate amplitude, the
+extracted and the other blocks schematic. The low-gain figures take the LNA's gain from
+the same `.ac` deck with LG high and share the mixer and IF figures, and are checked
+against a second rx run in low gain. CPU time is what the bench prints for its own
+ngspice runs, both rx runs included. The model's switch-gate amplitude, the
 buffer's small-signal gain times the tap, reads 5 to 8 % above what rx measures, which
 is worth 0.2 to 0.3 dB of the gain error; buffer compression is the likely cause and
 has not been shown.
@@ -219,7 +237,7 @@ the extracted filter loaded by the eight LO buffers.
 | DRC, Magic and KLayout | no violation in Magic's DRC deck (style drc(full)) and the kit's KLayout deck (`sky130A_mr.drc` with its front-end, back-end and off-grid rules). Not checked, as signoff's notes on the run say: antenna rules, which are not run, and density rules, which run only on cells marked for them (the filter is not) | `signoff run signoff/ppf.toml` |
 | LVS | 176 devices and 11 ports match | `signoff run signoff/ppf.toml` |
 | extracted wiring | 1389 fF | `signoff run signoff/ppf.toml` |
-| filter I-to-Q error, LO 1.196 and 1.236 GHz | -0.34 deg at tt (LO 1.196 GHz), worst -0.77 deg at slow_hot (1.236 GHz); limit within 1.2 deg | `signoff run signoff/ppf.toml`, extracted |
+| filter I-to-Q error, LO 1.196 and 1.236 GHz | +0.34 deg at tt (LO 1.196 GHz), worst +0.77 deg at slow_hot (1.236 GHz); limit within 1.2 deg | `signoff run signoff/ppf.toml`, extracted |
 | tap level, PH against the LO EMF, tt, LO 1.196 GHz | -16.5 dB | `signoff run signoff/ppf.toml`, `ppf` bench, extracted |
 
 Extracted capacitance of each node class, mean of the class, read from the netlist that
@@ -258,7 +276,13 @@ to take that back at the switch gates. The design failure notes keep the steps.
 
 These make targets run sweeps that CI does not, each with the filter extracted where the
 bench holds it, and write their results with the exact commands into a note in `doc/`.
-Every run below was made with the buffer feedback MIM at 2.95 um.
+Every run below was made with the buffer feedback MIM at 2.95 um. `make compression` and
+`make wake-lo` ran on the receiver with the low-gain LNA. The other notes were made
+before the LNA's cascode was split for the low-gain mode and before the IREF pin got its
+series switch, and were not run again. In the CI run above the split cascode moved the
+high-gain LNA gain by -0.1 dB and S11 at tt from -24.4 to -23.8 dB, and the added
+devices changed the mismatch draws (worst of the eight tt samples 34.0 dB before,
+34.7 dB now), so their figures may differ by that much.
 
 | target | what it runs | result | note |
 |---|---|---|---|
@@ -346,12 +370,15 @@ make test     # builds everything, runs the unit tests and signoff run on each c
 
 `.ci/run` installs the Python packages (the klayout module from PyPI where the tools'
 own Python lacks it) and calls `make test`. The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. While the rows in `signoff/pending` stay
-open, the verdict of `signoff/weyquad.toml` is SIGNOFF OPEN. The list is empty now, and
-the last CI run ended SIGNOFF PASS on both configurations.
+verdict, and only SIGNOFF PASS is signed off. While a row of a configuration stands in
+`signoff/pending`, its verdict is SIGNOFF OPEN. No row stands there now, and the last CI
+run ended SIGNOFF PASS on both configurations. The list holds two items under keys with
+no colon, which signoff prints and does not check: the hard macro (only the polyphase
+filter is drawn) and the IF channel filter, which is not built. Weyquad is therefore not
+yet a hard macro, whatever the verdict says of the rows that exist.
 
 `make layout-png` redraws `doc/ppf_layout.png`. `make crossings`, `make lo-sweep`,
-`make mismatch`, `make gain-irr`, `make lna-curves`, `make pad-s11` and `make
+`make mismatch`, `make compression`, `make wake-lo`, `make gain-irr`, `make lna-curves`, `make pad-s11` and `make
 wake-trace` run the sweeps above and rewrite their notes in `doc/`. `make plots` needs
 matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Each note
 gives the CPU and wall times of its own run.
