@@ -373,10 +373,10 @@ run, and 16 mismatch samples of another seed at tt and slow_hot).
        not judged).
    * - D7
      - The record said more than was run: "full rules" for Magic's DRC, reviews
-       worked "by hand", a filter I-to-Q figure with the opposite sign to the model's
+       said to be worked manually, a filter I-to-Q figure with the opposite sign to the model's
        and no check that catches a sign slip, no test of the model bench's own
        arithmetic, CPU times taken from other runs, a hard macro with nothing
-       pending, the plan cited without title and section, and notes saying "we".
+       pending, the plan cited without title and section, and notes written in the first person.
      - margin, record
      - The README names Magic's DRC deck and lists the checks that signoff leaves out
        (antenna rules, density rules). The opening of this table says what the

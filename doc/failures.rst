@@ -342,8 +342,8 @@ Noise plot of the second run
   high-gain run does and reads plot noise3, because the plots are numbered in
   the order of the deck's two noise runs.
 
-Hand-run decks without the kit's compatibility mode
-  A copy of the lna bench's deck run by hand in another folder, to read the
+Decks run outside signoff without the kit's compatibility mode
+  A copy of the lna bench's deck run outside signoff in another folder, to read the
   cascode's gm and noise, gave an LNA current of 3.43 mA where the bench gives
   2.71 mA. signoff runs ngspice in the HSPICE-compatible mode that the kit needs
   ("hs a" in the log), and the hand run lacked it. Such runs need a .spiceinit

@@ -396,25 +396,31 @@ figures. Weyquad architecture (Budgets) allows one `rx` run 4 CPU minutes.
 
 | bench | runs in a whole sign-off | CPU time of the command at tt |
 |---|---|---|
-| `rx` | 21 (3 frequencies at 4 corners, 8 mismatch samples, 1 fast and cold) | 324.5 s for four runs (2.40, 2.44 and 2.48 GHz, and the fast and cold rows' 2.40 GHz at -40 C), 81 s a run |
+| `rx` | 29 (3 frequencies at 4 corners, 8 mismatch samples at tt and 8 at slow_hot, 1 fast and cold) | 324.5 s for four runs (2.40, 2.44 and 2.48 GHz, and the fast and cold rows' 2.40 GHz at -40 C), 81 s a run |
 | `chain` | 4 | 126 s |
 | `leak` | 12 (4 corners, 8 mismatch samples) | 79 s |
-| `sleep` | 4 | 73 s |
+| `sleep` | 5 (4 corners, and fast_hot with LG high) | 73 s |
 | `wake` | 12 (4 corners, 8 mismatch samples) | 213 s |
 | `mixer` | 4 | 57 s |
 | `lolevel` | 4 | 3.2 s |
 | `loops` | 4 | 2.3 s |
 | `ifamp` | 4, and 4 more for the planted IF coupling fault | 2.1 s |
-| `lna` | 4, and 4 more for the planted Cp fault | 1.6 s |
+| `lna` | 4, and 4 more for each of the planted Cp and LG faults | 1.6 s |
 | `model`, both rx runs included | 4, and 4 more for the planted Cp fault | 172 s at tt and 175 s at fast_hot (the bench prints 170 and 173 s for its own ngspice runs). It runs at most two ngspice processes at once, 101 and 103 s of wall time |
 | `seq_bench`, `seq_reset` | 1 each, and `seq_bench` once more for the planted logic fault | 1.3 s and 1.1 s |
 | `seq_flow` | 1 | 64 s (53 s of wall time) |
+| `rxlg` | 8 (2 frequencies at 4 corners), each two transients | 303 s for two runs and one `gainstep` run together, from `signoff sim signoff/weyquad.toml rxlg gainstep --corner tt --samples 0 -j 2` after the CI run below, about 149 s a run |
+| `gainstep` | 12 (4 corners, 8 mismatch samples) | 10.5 s for two runs (tt and fast_hot, `-j 2`); a static LO lets the 21 us transient take large steps |
 | `ppf`, in `signoff/ppf.toml` | 8 | 3.0 s for two runs (LO at 1.196 and 1.236 GHz) |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 18 minutes 1 second of
-wall time on 8 cores on its last run (19 minutes 59 seconds on the run before), against
-the specification's 30 minutes: the unit tests,
+The figures above for all but `rxlg` and `gainstep` were taken before the LNA's
+cascode was split for the low-gain mode; the model bench's own CPU time in the CI run
+below is 177 to 183 s a corner.
+
+The whole `.ci/run` on a clean clone with an empty HOME took 25 minutes 28 seconds of
+wall time on 8 cores on 2026-12-23 with the low-gain mode (18 minutes 1 second before
+it), against the specification's 30 minutes: the unit tests,
 `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its layout
-fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 902 s,
-planted faults 166 s).
+fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 1088 s,
+planted faults 428 s).
 `wake` takes the largest share, because its flops need steps of 0.25 ns for 14 us.
