@@ -1,13 +1,14 @@
 # Weyquad
 
 Weyquad is a 2.4 GHz I/Q receiver front end for SKY130, to be delivered as a hard macro
-for battery-powered IEEE 802.15.4 sensor nodes. So far only the polyphase filter is drawn.
-The other blocks, the coils and the top level with its LEF are not. It converts the 2.40 to 2.4835 GHz band to a
-low IF (2 MHz channel IF, 8 MHz test IF) with a top-LO sub-harmonic mixer, so its LO runs
-near 1.2 GHz and never sits at the RF frequency. An RC octet-phase polyphase filter makes
-the eight LO phases, and the four switches on each shared node cancel 2LO there. A small
-sequencer wakes the receiver from power-down in 1.5 us. The integrator's view is in
-`doc/datasheet.rst`.
+for battery-powered IEEE 802.15.4 sensor nodes. It converts the 2.40 to 2.4835 GHz band
+to a low IF (2 MHz channel IF, 8 MHz test IF) with a top-LO sub-harmonic mixer, so its
+LO runs near 1.2 GHz and never sits at the RF frequency. An RC octet-phase polyphase
+filter makes the eight LO phases, and the four switches on each shared node cancel 2LO
+there. A low-gain mode (LG high) takes the standard's -20 dBm input, and a small
+sequencer wakes the receiver from power-down in 1.5 us. So far only the polyphase
+filter is drawn; the other blocks, the coils and the top level with its LEF are not.
+The integrator's view is in `doc/datasheet.rst`.
 
 ```
               lna (LG: low gain)                    mixer (I)                       ifamp (I)
