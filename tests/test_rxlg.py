@@ -76,18 +76,11 @@ def test_records_swapped_fail(tmp_path):
 
 
 # BAD RECORDS
-def test_missing_strong_record_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["strong.txt", "weak.meta"])
+def test_a_missing_file_fails(tmp_path, missing):
     write_run(tmp_path, "weak", WEAK_EMF, 18.0)
     write_run(tmp_path, "strong", STRONG_EMF, 17.0)
-    (tmp_path / "strong.txt").unlink()
-    with pytest.raises(iq.RecordError, match="can't read"):
-        rxlg.figures(tmp_path)
-
-
-def test_missing_weak_meta_fails(tmp_path):
-    write_run(tmp_path, "weak", WEAK_EMF, 18.0)
-    write_run(tmp_path, "strong", STRONG_EMF, 17.0)
-    (tmp_path / "weak.meta").unlink()
+    (tmp_path / missing).unlink()
     with pytest.raises(iq.RecordError, match="can't read"):
         rxlg.figures(tmp_path)
 
