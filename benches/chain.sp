@@ -21,7 +21,10 @@ Weyquad chain, 2.402 GHz to a 2 MHz IF
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) i(vdd)
 
 .control
-tran 5p $&t_stop $&t_save 10p
+* Steps of 20 ps, 20 to a 2.48 GHz period, are left to the truncation-error control. Against
+* 10 ps at tt they moved the gain by 0.04 dB, image rejection by 0.01 dB and 2LO leakage by
+* 0.2 dB, at two thirds of the CPU time.
+tran 5p $&t_stop $&t_save 20p
 wrdata if.txt v(ifip)-v(ifin) v(ifqp)-v(ifqn)
 echo "fif $&fif emf $&rf_emf start $&t_start stop $&t_stop" > if.meta
 

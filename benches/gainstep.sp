@@ -12,6 +12,10 @@ Weyquad core awake, LG stepped to low gain and back, LO static
 .csparam t_after = {t_after}
 .csparam window = {window}
 
+* KLU solves the matrix of this transient-only deck about 10 to 30 % faster than the
+* default sparse solver, with the same figures. Decks with .noise keep the default.
+.option klu
+
 .include ../cells/rxcore.spice
 
 * SUPPLIES AND REFERENCE

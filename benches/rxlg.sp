@@ -27,7 +27,10 @@ Weyquad receiver in low gain, RF tone at frf to the 8 MHz test IF at -50 and -20
 set num_threads=1
 
 * WEAK TONE
-tran 5p $&t_stop $&t_save 10p
+* Steps of 20 ps, 20 to a 2.48 GHz period, are left to the truncation-error control. Against
+* 10 ps at tt they moved the gain by 0.04 dB, image rejection by 0.01 dB and 2LO leakage by
+* 0.2 dB, at two thirds of the CPU time.
+tran 5p $&t_stop $&t_save 20p
 wrdata weak.txt v(ifip)-v(ifin) v(ifqp)-v(ifqn)
 echo "fif $&fif emf $&rf_emf start $&t_start stop $&t_stop" > weak.meta
 let power_mw = -mean(i(vdd)) * supply * 1e3
@@ -36,7 +39,7 @@ print power_mw
 * STRONG TONE
 * The first run's vectors stay in plot tran1, and this run makes tran2.
 alter @vrf[sin] = [ 0 $&rf_strong $&frf ]
-tran 5p $&t_stop $&t_save 10p
+tran 5p $&t_stop $&t_save 20p
 wrdata strong.txt v(ifip)-v(ifin) v(ifqp)-v(ifqn)
 echo "fif $&fif emf $&rf_strong start $&t_start stop $&t_stop" > strong.meta
 .endc

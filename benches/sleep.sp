@@ -14,6 +14,10 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 * float in power-down. Steps are held to 0.25 ns, or the flops can miss edges.
 .option method=gear
 
+* KLU solves the matrix of this transient-only deck about 10 to 30 % faster than the
+* default sparse solver, with the same figures. Decks with .noise keep the default.
+.option klu
+
 .include ../cells/weyquad.spice
 
 * SUPPLIES AND REFERENCE

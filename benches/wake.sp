@@ -22,6 +22,10 @@ Weyquad wake-up from power-down, LO static or started at EN's rise
 .csparam t_record_from = {t_en - 0.25u}
 .csparam t_record_to = {min(t_en + 5u, t_end)}
 
+* KLU solves the matrix of this transient-only deck about 10 to 30 % faster than the
+* default sparse solver, with the same figures. Decks with .noise keep the default.
+.option klu
+
 .include ../cells/rxcore.spice
 .include ../build/seq.spice
 

@@ -2,6 +2,10 @@ Weyquad model, bias settling of the receiver core after EN, LO and RF idle
 
 * The bench sets the sequencer's edges (t_bias, t_rf, t_settle_on, t_settle_off) and t_end.
 
+* KLU solves the matrix of this transient-only deck about 10 to 30 % faster than the
+* default sparse solver, with the same figures. Decks with .noise keep the default.
+.option klu
+
 * SUPPLIES AND REFERENCE
 vbias vddbias 0 {vdd}
 vlna vddlna 0 {vdd}
