@@ -328,7 +328,206 @@ def check_fit(coefficients, frequencies, response, band, tolerance=0.01):
                              f"{100 * abs(if_response(coefficients, f) / h - 1):.1f} % at {f:.3g} Hz")
 
 
+# CHANNEL FILTER NETLIST
+CHF_ROLES = ("rin", "rd1", "r21", "rx1", "r12", "r32", "rx2", "r23", "rd3", "rx3")
+CHF_INTEGRATORS = (1, 2, 3)
+CHF_BITS = 4
+CHF_CODES = range(2 ** CHF_BITS)
+CHF_RULE_IF = (1e6, 3e6)
+BANK_UNIT = re.compile(r"^xcb(\d)ip(\d)u(\d+)$")
+
+
+def subcircuit_lines(text, name, block):
+    """Word lists of a subcircuit's lines, continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = re.split(r"[$;]", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if joined:
+                joined[-1] += " " + line[1:]
+            continue
+        joined.append(line)
+
+    lines, inside = [], False
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            return lines
+        if inside:
+            lines.append(words)
+    raise ModelError(f"{block}: no subcircuit {name} in the netlist" if not inside else f"{block}: subcircuit {name} has no .ends")
+
+
+def device_geometry(words, block):
+    """(kit device, its parameters) of an instance line: the key of one simulated geometry."""
+    at = next((i for i, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")), None)
+    if at is None:
+        raise ModelError(f"{block}: {' '.join(words)} names no kit device")
+    params = sorted(word.lower() for word in words[at + 1:])
+    if any("=" not in word for word in params):
+        raise ModelError(f"{block}: can't read the parameters of {' '.join(words)}")
+    return words[at].lower(), " ".join(params)
+
+
+def read_chf(text, name="chf"):
+    """Geometry of every resistor and integrating capacitor of the filter's I channel, p side.
+
+    The instances are read by name: x{role}ip for the resistors, xcf{k}ip for the fixed part of
+    integrator k's capacitor, and xcb{k}ip{b}u{u} for the units of CHF_TUNE bit b, which must
+    number exactly 2^b.
+    """
+    devices = {}
+    for words in subcircuit_lines(text, name, "chf"):
+        devices[words[0].lower()] = words
+
+    def geometry(instance, kind):
+        if instance not in devices:
+            raise ModelError(f"chf: no instance {instance}")
+        found = device_geometry(devices[instance], "chf")
+        if kind not in found[0]:
+            raise ModelError(f"chf: {instance} is a {found[0]}, not a {kind}")
+        return found
+
+    resistors = {role: geometry(f"x{role}ip", "res_") for role in CHF_ROLES}
+    fixed = {k: geometry(f"xcf{k}ip", "cap_mim") for k in CHF_INTEGRATORS}
+    units = {}
+    for instance in devices:
+        if match := BANK_UNIT.match(instance):
+            k, bit, unit = (int(group) for group in match.groups())
+            if k not in CHF_INTEGRATORS or bit >= CHF_BITS:
+                raise ModelError(f"chf: {instance} belongs to no integrator and bit of CHF_TUNE")
+            units.setdefault((k, bit), set()).add(unit)
+    bank = {}
+    for k in CHF_INTEGRATORS:
+        bank[k] = []
+        for bit in range(CHF_BITS):
+            if units.get((k, bit), set()) != set(range(2 ** bit)):
+                raise ModelError(f"chf: bit {bit} of integrator {k} holds units {sorted(units.get((k, bit), []))}, "
+                                 f"not 0 to {2 ** bit - 1}")
+            bank[k].append([geometry(f"xcb{k}ip{bit}u{unit}", "cap_mim") for unit in range(2 ** bit)])
+    return {"resistors": resistors, "fixed": fixed, "bank": bank}
+
+
+def chf_geometries(cell):
+    """Distinct resistor and capacitor geometries of the filter, each in a fixed order."""
+    resistors = sorted(set(cell["resistors"].values()))
+    capacitors = set(cell["fixed"].values())
+    capacitors.update(unit for bits in cell["bank"].values() for units in bits for unit in units)
+    return resistors, sorted(capacitors)
+
+
+def chf_values(cell, resistance, capacitance):
+    """R of each role and C of each integrator's fixed part and CHF_TUNE bits, from the simulated geometries."""
+    def value(table, key, unit):
+        if key not in table:
+            raise ModelError(f"chf: no simulated value for {key[0]} {key[1]}")
+        if not table[key] > 0:
+            raise ModelError(f"chf: {key[0]} {key[1]} simulated as {table[key]:g} {unit}")
+        return table[key]
+
+    return {"r": {role: value(resistance, key, "ohm") for role, key in cell["resistors"].items()},
+            "fixed": {k: value(capacitance, key, "F") for k, key in cell["fixed"].items()},
+            "bits": {k: [sum(value(capacitance, unit, "F") for unit in units) for units in bits]
+                     for k, bits in cell["bank"].items()}}
+
+
+# CHANNEL FILTER RESPONSE
+def chf_capacitance(values, integrator, code):
+    if code not in CHF_CODES:
+        raise ModelError(f"chf: CHF_TUNE code {code!r} is not 0 to {CHF_CODES[-1]}")
+    return values["fixed"][integrator] + sum(c for bit, c in enumerate(values["bits"][integrator]) if code >> bit & 1)
+
+
+def chf_response(values, code, frequencies):
+    """x3 / vin of the I + jQ filter at each signed IF, positive where IFI leads IFQ.
+
+    Each integrator's cross-coupling resistor adds -j x_k / R_xk to its own input current, so
+
+        (s C1 - j/Rx1 + 1/Rd1) x1 + x2/R21                =  vin/Rin
+        -x1/R12 + (s C2 - j/Rx2) x2 + x3/R32              =  0
+        -x2/R23 + (s C3 - j/Rx3 + 1/Rd3) x3               =  0
+
+    which is the low-pass prototype at s - j omega_0 when every R_xk C_k is 1/omega_0.
+    """
+    r = values["r"]
+    c1, c2, c3 = (chf_capacitance(values, k, code) for k in CHF_INTEGRATORS)
+    s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, float))
+    matrix = np.zeros((len(s), 3, 3), complex)
+    matrix[:, 0, 0] = s * c1 - 1j / r["rx1"] + 1 / r["rd1"]
+    matrix[:, 0, 1] = 1 / r["r21"]
+    matrix[:, 1, 0] = -1 / r["r12"]
+    matrix[:, 1, 1] = s * c2 - 1j / r["rx2"]
+    matrix[:, 1, 2] = 1 / r["r32"]
+    matrix[:, 2, 1] = -1 / r["r23"]
+    matrix[:, 2, 2] = s * c3 - 1j / r["rx3"] + 1 / r["rd3"]
+    drive = np.zeros((len(s), 3, 1), complex)
+    drive[:, 0, 0] = 1 / r["rin"]
+    return np.linalg.solve(matrix, drive)[:, 2, 0]
+
+
+def rule_deviation_db(values, code):
+    """|H(1 MHz)| against |H(3 MHz)| in dB, which the factory rule brings closest to zero."""
+    low, high = np.abs(chf_response(values, code, CHF_RULE_IF))
+    return 20 * math.log10(low / high)
+
+
+def factory_code(values):
+    """The CHF_TUNE code whose responses at 1.0 and 3.0 MHz are closest to equal; the lower code on a tie."""
+    return min(CHF_CODES, key=lambda code: (abs(rule_deviation_db(values, code)), code))
+
+
+def response_from_ac(chi, chq, positive=True):
+    """H at one sign of frequency from the CH phasors of a unit quadrature drive.
+
+    The drive is II = 1 with IQ = -j for positive frequency, or IQ = +j for negative.
+    """
+    chi, chq = np.asarray(chi, complex), np.asarray(chq, complex)
+    return (chi + 1j * chq) / 2 if positive else np.conj((chi - 1j * chq) / 2)
+
+
+def filter_iq(h_positive, h_negative, phasor_i, phasor_q):
+    """CH I and Q phasors of a tone at +f whose IF phasors are phasor_i and phasor_q.
+
+    The tone's I + jQ holds (A_I + j A_Q)/2 at +f and its mirror (A_I* + j A_Q*)/2 at -f,
+    which the filter weighs by H(+f) and H(-f).
+    """
+    upper = h_positive * (phasor_i + 1j * phasor_q) / 2
+    lower = h_negative * (np.conj(phasor_i) + 1j * np.conj(phasor_q)) / 2
+    return upper + np.conj(lower), -1j * (upper - np.conj(lower))
+
+
+def combined_rejection_db(mixer_irr_db, filter_rejection_db):
+    """Image rejection at the CH outputs from the mixers' and the filter's own.
+
+    The image's main part lands at -f, where the filter takes filter_rejection_db off it, and
+    the mixers' I/Q error leaves a mirror at +f, in the passband. The two lie at different
+    frequencies, so their powers add.
+    """
+    return -10 * math.log10(10 ** (-mixer_irr_db / 10) + 10 ** (-filter_rejection_db / 10))
+
+
 # NOISE
+def read_listing(text, block):
+    """{name: complex} of the "name = real[,imaginary]" lines that ngspice's print all writes."""
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        if value.strip():
+            try:
+                parts = [float(part) for part in value.split(",")]
+            except ValueError:
+                raise ModelError(f"{block}: can't read {line.strip()!r}") from None
+            if len(parts) > 2:
+                raise ModelError(f"{block}: can't read {line.strip()!r}")
+            values[name.strip().lower()] = complex(*parts)
+    return values
+
+
 def held_noise(text, chopped):
     """Output noise density of the held-LO .noise run, less the flicker part of the chopped devices.
 
@@ -336,14 +535,7 @@ def held_noise(text, chopped):
     With the LO running, the gm pair's flicker noise is moved to 2LO by the switches and leaves
     the IF band, while its white noise near 2LO lands at the IF with about the same density.
     """
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition("=")
-        if value.strip():
-            try:
-                values[name.strip().lower()] = float(value.split(",")[0])
-            except ValueError:
-                raise ModelError(f"mixer noise: can't read {line.strip()!r}") from None
+    values = {name: value.real for name, value in read_listing(text, "mixer noise").items()}
     if "onoise_spectrum" not in values:
         raise ModelError("mixer noise: the listing holds no onoise_spectrum")
     power = values["onoise_spectrum"] ** 2
@@ -356,6 +548,20 @@ def held_noise(text, chopped):
     if power <= 0:
         raise ModelError("mixer noise: the flicker parts exceed the total")
     return math.sqrt(power)
+
+
+def own_noise(text, instance, block):
+    """Output noise density of one top-level instance's devices, from a .noise listing.
+
+    ngspice lists each device's density and then its parts (a MOSFET's .id, .1overf, ...; a
+    resistor's _thermal and _1overf), so a name that extends another listed name is left out.
+    """
+    pattern = re.compile(rf"^onoise[._][a-z]\.{re.escape(instance.lower())}\.")
+    found = {name: value.real for name, value in read_listing(text, block).items() if pattern.match(name)}
+    if not found:
+        raise ModelError(f"{block}: the listing holds no device of {instance}")
+    totals = [name for name in found if not any(name[:at] in found for at, letter in enumerate(name) if letter in "._")]
+    return math.sqrt(sum(found[name] ** 2 for name in totals))
 
 
 def noise_figure_db(lna_nf_db, lna_gain, mixer_noise, conversion):
@@ -434,17 +640,18 @@ def conversion_at(if_trans, frequency, reference, conversion):
     return conversion * abs(if_response(if_trans, frequency) / if_response(if_trans, reference))
 
 
-def evaluate(blocks):
-    """Every figure of the model from its block figures.
+def chain_figures(blocks):
+    """Gain, image rejection and noise figure of the model from its block figures.
 
     blocks holds: lna_gain, lna_nf_db, lna_gain_low and lna_nf_low_db (at frf, the last two
     with LG high); taps (the filter's eight tap phasors at 1 V of LO EMF) and lo_emf;
     buffer_gain (tap to switch gate); mixer_points ((gate amplitude, gain) pairs, RF at the gm
     gates to the mixer's own output node, loaded by the IF amplifier); if_node_i and if_node_q
     (coefficients of each chain's IF amplifier response from the mixer's output node) and fif;
-    mixer_noise and mixer_noise_ch (held-LO output noise at fif and at CHANNEL_IF); and for the
-    wake-up, timeline, bias_settled, cap_closed, cap_open and if_trans (coefficients of the
-    transimpedance from the mixer's own current).
+    if_trans (coefficients of the transimpedance from the mixer's own current); mixer_noise and
+    mixer_noise_ch (held-LO output noise at fif and at CHANNEL_IF). With chf_values, chf_code
+    and chf_noise (the channel filter's own output noise at CHANNEL_IF) it also gives the
+    figures at the CH outputs.
 
     LG switches the LNA alone, so the mixer and IF figures serve both modes.
     """
@@ -455,9 +662,10 @@ def evaluate(blocks):
     mixer_q = mixer_gain_at(blocks["mixer_points"], gate_q)
     if_i = abs(if_response(blocks["if_node_i"], blocks["fif"]))
     if_q = abs(if_response(blocks["if_node_q"], blocks["fif"]))
+    gain_i = blocks["lna_gain"] * mixer_i * if_i
+    gain_q = blocks["lna_gain"] * mixer_q * if_q
 
-    found = iq_figures(blocks["lna_gain"] * mixer_i * if_i, blocks["lna_gain"] * mixer_q * if_q,
-                       taps["phase_error_deg"])
+    found = iq_figures(gain_i, gain_q, taps["phase_error_deg"])
     low = iq_figures(blocks["lna_gain_low"] * mixer_i * if_i, blocks["lna_gain_low"] * mixer_q * if_q,
                      taps["phase_error_deg"])
     found.update({"tap_i_v": taps["amplitude_i"], "tap_q_v": taps["amplitude_q"],
@@ -477,6 +685,34 @@ def evaluate(blocks):
     found["low_gain_nf_db"] = noise_figure_db(blocks["lna_nf_low_db"], blocks["lna_gain_low"],
                                               blocks["mixer_noise"], conversion)
 
+    # CH OUTPUTS AT THE CHANNEL IF
+    if "chf_values" not in blocks:
+        return found
+    ratio = conversion_at(blocks["if_trans"], CHANNEL_IF, blocks["fif"], 1.0)
+    phasor_i = gain_i * ratio
+    phasor_q = -1j * gain_q * ratio * np.exp(1j * math.radians(taps["phase_error_deg"]))
+    upper, lower = chf_response(blocks["chf_values"], blocks["chf_code"], [CHANNEL_IF, -CHANNEL_IF])
+    channel_i, channel_q = filter_iq(upper, lower, phasor_i, phasor_q)
+    rejection = 20 * math.log10(abs(upper) / abs(lower))
+
+    # The filter's own noise is referred to the I IF pins through its gain at +2 MHz. Its
+    # rejection of the chain's image-band noise is not credited.
+    referred = math.hypot(blocks["mixer_noise_ch"], blocks["chf_noise"] / abs(upper))
+    found.update({"if_2mhz_gain_db": 20 * math.log10(min(gain_i, gain_q) * ratio),
+                  "chf_gain_db": 20 * math.log10(abs(upper)),
+                  "chf_image_db": rejection,
+                  "filtered_gain_db": 20 * math.log10(min(abs(channel_i), abs(channel_q))),
+                  "filtered_irr_db": combined_rejection_db(found["irr_db"], rejection),
+                  "chf_noise_nv": blocks["chf_noise"] * 1e9,
+                  "nf_filtered_db": noise_figure_db(blocks["lna_nf_db"], blocks["lna_gain"], referred, conversion_ch)})
+    found["chf_nf_added_db"] = found["nf_filtered_db"] - found["nf_2mhz_db"]
+    return found
+
+
+def evaluate(blocks):
+    """Every figure of the model: those of chain_figures, and the wake-up from timeline,
+    bias_settled, cap_closed and cap_open."""
+    found = chain_figures(blocks)
     _, pole = coupling_pole(blocks["if_trans"])
     tau = 1 / (2 * math.pi * pole)
     release = coupling_release(blocks["cap_closed"], blocks["cap_open"], 2 * math.pi * blocks["fif"], tau)

@@ -2,7 +2,7 @@ Weyquad model, mixer conversion against gate amplitude, IF amplifier response an
 
 * The bench sets frf, flo, fif, fch (the channel IF), rf_amp (differential EMF at the gm
 * gates), lo_r and lo_c (the buffer's output impedance as a series pair), the three LO EMFs,
-* lo_hold and the record window.
+* lo_hold, the record window and chf_code.
 
 vddb vddb 0 {vdd}
 vddm vddm 0 {vdd}
@@ -20,6 +20,26 @@ cwmixn mixn 0 10f
 xif mixp mixn ifp ifn settle vcm vbp en vddi 0 ifamp
 rload ifp ifn 10k
 cload ifp ifn 2p
+
+* CHANNEL FILTER AS THE IF AMPLIFIER'S LOAD
+* Its Q inputs come from a second IF amplifier, whose quiet mixer stands as 2 kohm a side.
+vddc vddc 0 {vdd}
+xifq qmp qmn ifqp ifqn settle vcm vbp en vddi 0 ifamp
+rqmp qmp vcm 2k
+rqmn qmn vcm 2k
+xchf ifp ifn ifqp ifqn chip chin chqp chqn tune0 tune1 tune2 tune3 vcm vbp en vddc 0 chf
+rloadchi chip chin 10k
+cloadchi chip chin 2p
+rloadchq chqp chqn 10k
+cloadchq chqp chqn 2p
+vtune0 tune0s 0 {vdd * (floor(chf_code) - 2 * floor(chf_code / 2))}
+vtune1 tune1s 0 {vdd * (floor(chf_code / 2) - 2 * floor(chf_code / 4))}
+vtune2 tune2s 0 {vdd * (floor(chf_code / 4) - 2 * floor(chf_code / 8))}
+vtune3 tune3s 0 {vdd * (floor(chf_code / 8) - 2 * floor(chf_code / 16))}
+rtune0 tune0s tune0 1k
+rtune1 tune1s tune1 1k
+rtune2 tune2s tune2 1k
+rtune3 tune3s tune3 1k
 
 * RF ABOUT VCT
 * The source resistors stand for the secondary, whose noise the LNA figure already holds.
@@ -91,6 +111,10 @@ noise v(ifp,ifn) isig lin 1 $&fif $&fif 1
 print all > noise.txt
 noise v(ifp,ifn) isig lin 1 $&fch $&fch 1
 print all > noise_ch.txt
+
+* The filter's own noise at the CH outputs, driven from both IF amplifiers' outputs.
+noise v(chip,chin) isig lin 1 $&fch $&fch 1
+print all > noise_chf.txt
 alter vhold0 dc = 0
 alter vhold180 dc = 0
 
