@@ -255,3 +255,24 @@ def test_wake_lo_garbled_values_fail(tmp_path, monkeypatch):
     code, text = wake_lo_note(tmp_path, monkeypatch, "row,where,value\nwake_if,tt,0.8\n")
     assert code == 1
     assert text == ""
+
+
+# CHF_TUNE CODES
+def code(where, number):
+    return sweeps.Value("chf_code_model", where, number, "", "schematic")
+
+
+def test_codes_by_corner():
+    values = [code("tt", 5.0), code("fast_hot", 11.0), sweeps.Value("chf_other", "tt", 2.0, "", "schematic")]
+    assert sweeps.read_codes(values, ["tt", "fast_hot"]) == {"tt": 5, "fast_hot": 11}
+
+
+@pytest.mark.parametrize("values, corners, message", [
+    ([code("tt", 5.0)], ["tt", "slow_hot"], "no CHF_TUNE code at slow_hot"),
+    ([code("tt", 5.0), code("tt", 6.0)], ["tt"], "two CHF_TUNE codes at tt"),
+    ([code("tt", 5.5)], ["tt"], "not a CHF_TUNE code"),
+    ([code("tt", 16.0)], ["tt"], "not a CHF_TUNE code"),
+])
+def test_codes_missing_or_garbled_fail(values, corners, message):
+    with pytest.raises(sweeps.SweepError, match=message):
+        sweeps.read_codes(values, corners)

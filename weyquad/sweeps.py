@@ -17,6 +17,7 @@ RX_DECK = "benches/rx.sp"
 WAKE_DECK = "benches/wake.sp"
 NOMINAL_LO_DBM = 8.0    # available in total from the two legs at the deck's own lo_emf
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+CODE_ROW = "chf_code_model"
 STATUS_LINE = re.compile(r"row ([\w.+-]+), (met|missed|measured|not measured)\b[^:]*: (.*)")
 
 
@@ -328,6 +329,31 @@ def temperature_groups(names, corners):
             raise SweepError(f"there is no corner {name}; there are {', '.join(corners)}")
         groups.setdefault(corners[name]["temp"], []).append(name)
     return groups
+
+
+# CHF_TUNE CODES
+def read_codes(values, corners):
+    """{corner: CHF_TUNE code} from the chf_code runs' values."""
+    found = {}
+    for value in values:
+        if value.row != CODE_ROW:
+            continue
+        corner = value.where.split()[0]
+        if corner in found:
+            raise SweepError(f"two CHF_TUNE codes at {corner}")
+        if value.value != int(value.value) or not 0 <= value.value <= 15:
+            raise SweepError(f"{value.value:g} at {corner} is not a CHF_TUNE code")
+        found[corner] = int(value.value)
+    if missing := [corner for corner in corners if corner not in found]:
+        raise SweepError(f"no CHF_TUNE code at {', '.join(missing)}")
+    return found
+
+
+def model_codes(args, corners):
+    """One chf_code run at every corner: (the run, {corner: code})."""
+    command = [args.signoff, "sim", args.config, "chf_code", "--corner", ",".join(corners), "--samples", "0", "-j", args.jobs]
+    run = simulate(command, pathlib.Path(args.out) / "codes")
+    return run, read_codes(run.values(), corners)
 
 
 # DOCUMENTS
