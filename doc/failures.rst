@@ -409,3 +409,13 @@ Wake-up with the LO running stopped at a clock edge
   both edges, and 25 ps ran through a short trial to 1.3 us, so the failure follows
   the 20 ps grid. The wake deck now takes 25 ps with the LO running, and the
   settling measurement fails when the transient ends before its windows.
+
+Channel filter in the model
+---------------------------
+
+Filter .ac refused as too short
+  The first model run with the channel filter stopped at the filter's own ``.ac``
+  check with "36 rows, fewer than 64". The record reader asked every record for the
+  64 rows that the tone fits of the transient records need, and the filter's
+  ``.ac`` writes 36 points at each sign of frequency. Each record reader of the
+  model bench now states its own least count, two rows for the ``.ac``.
