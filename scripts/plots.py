@@ -148,9 +148,28 @@ def compression_curves(folder, out, config):
     save(figure, out, "plot-compression")
 
 
+# CHANNEL FILTER
+def chf(folder, out, config):
+    values = curves.read_values(pathlib.Path(folder) / "spec" / "values.csv")
+    codes = sweeps.read_codes(values, CORNERS)
+    figure, axes = plt.subplots(figsize=(6.5, 3.2))
+    for corner in CORNERS:
+        record = curves.read_record(curves.run_folder(folder, "chf_code", corner) / "response.txt", 2)
+        axes.plot(record[:, 0] / 1e6, record[:, 1], color=COLOURS[corner], label=f"{corner}, CHF_TUNE {codes[corner]}")
+    for channel in (-2, 2):
+        axes.axvline(channel, color="grey", linewidth=0.8)
+    axes.set_ylim(-60, 5)
+    axes.set_xlabel("IF (MHz), positive where IFI leads IFQ")
+    axes.set_ylabel("Channel filter (dB)")
+    axes.set_title("Model, R and C of each corner, code by the factory rule", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out, "plot-chf")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/plots.py")
-    parser.add_argument("plot", choices=["gain-irr", "lna", "wake", "lo-sweep", "compression"])
+    parser.add_argument("plot", choices=["gain-irr", "lna", "wake", "lo-sweep", "compression", "chf"])
     parser.add_argument("folder", help="the --out folder of the run that made the records")
     parser.add_argument("png")
     parser.add_argument("--config", default="sweeps/datasheet.toml")
@@ -158,7 +177,7 @@ def main(argv=None):
     try:
         config = sweeps.load_config(args.config)
         {"gain-irr": gain_irr, "lna": lna, "wake": wake, "lo-sweep": lo_sweep,
-         "compression": compression_curves}[args.plot](args.folder, args.png, config)
+         "compression": compression_curves, "chf": chf}[args.plot](args.folder, args.png, config)
     except (curves.CurveError, sweeps.SweepError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
