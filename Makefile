@@ -31,9 +31,21 @@ MISMATCH_SEED    ?= 0
 MISMATCH_FRF     ?= 2.44e9
 COMPRESSION_CORNERS ?= tt slow_cold fast_hot
 COMPRESSION_DBM  ?= -50 -45 -40 -35 -30 -25 -20 -15 -10
+# The lowest channel, to the CH outputs at the 2 MHz channel IF
+COMPRESSION_CH_FRF ?= 2.402e9
 WAKE_LO_SAMPLES  ?= 8
 # Each run is a 4 us receiver transient with the LO running, so at most two at a time.
 WAKE_LO_JOBS     ?= 2
+IMAGE_CORNERS    ?= tt slow_hot fast_hot
+IMAGE_SAMPLES    ?= 8
+# slow_hot: the least image-rejection margin of the locked corners.
+IMAGE_SAMPLE_CORNER ?= slow_hot
+# Each run is a 3.25 us receiver transient, so at most two at a time.
+IMAGE_JOBS       ?= 2
+CHF_CORNERS      ?= tt slow_cold slow_hot fast_hot
+empty            :=
+comma            := ,
+space            := $(empty) $(empty)
 
 # DATASHEET
 VALUES_DIR       ?= build/signoff
@@ -50,7 +62,7 @@ export TMPDIR := /tmp
 
 .PHONY: all rx build seq layout layout-png units signoff test clean crossings lo-sweep mismatch flow \
         wake-lo datasheet gain-irr lna-curves pad-s11 wake-trace plots plot-gain-irr plot-lna plot-wake plot-lo-sweep \
-        compression plot-compression
+        compression plot-compression image-filtered chf-response plot-chf
 
 all: rx
 
@@ -125,7 +137,13 @@ mismatch:
 # Both gain modes against input level, and the switch point that follows
 compression: build
 	$(PYTHON) -m weyquad.compression --signoff $(SIGNOFF) -j $(SWEEP_JOBS) --out build/sweeps/compression \
-	  --doc doc/compression.rst --corners $(COMPRESSION_CORNERS) --dbm $(COMPRESSION_DBM)
+	  --doc doc/compression.rst --corners $(COMPRESSION_CORNERS) --dbm $(COMPRESSION_DBM) --ch-frf $(COMPRESSION_CH_FRF)
+
+# The whole receiver's image rejection at the CH outputs, each corner at its model CHF_TUNE code
+image-filtered: build
+	$(PYTHON) -m weyquad.image_filtered --signoff $(SIGNOFF) -j $(IMAGE_JOBS) --out build/sweeps/image_filtered \
+	  --doc doc/image_filtered.rst --corners $(IMAGE_CORNERS) --samples $(IMAGE_SAMPLES) \
+	  --sample-corner $(IMAGE_SAMPLE_CORNER) --seed $(MISMATCH_SEED)
 
 # The wake bench with the LO started at EN's rise
 wake-lo: build
@@ -150,9 +168,14 @@ pad-s11: build
 wake-trace: build
 	$(CURVES) --out build/sweeps/wake_trace --doc doc/wake_trace.rst wake-trace
 
+# The model's channel filter at each corner with the code that the factory rule gives there
+chf-response: build
+	$(SIGNOFF) sim sweeps/weyquad.toml chf_code --corner $(subst $(space),$(comma),$(strip $(CHF_CORNERS))) \
+	  --samples 0 -j $(CURVE_JOBS) --out build/sweeps/chf_response
+
 # PLOTS
 # These read the records that the targets above and make lo-sweep leave in build/sweeps.
-plots: plot-gain-irr plot-lna plot-wake plot-lo-sweep plot-compression
+plots: plot-gain-irr plot-lna plot-wake plot-lo-sweep plot-compression plot-chf
 
 plot-gain-irr:
 	$(PLOTS) gain-irr build/sweeps/gain_irr doc/plot_gain_irr.png
@@ -168,6 +191,9 @@ plot-lo-sweep:
 
 plot-compression:
 	$(PLOTS) compression build/sweeps/compression doc/plot_compression.png
+
+plot-chf:
+	$(PLOTS) chf build/sweeps/chf_response doc/plot_chf.png
 
 clean:
 	rm -rf build

@@ -84,3 +84,28 @@ def test_curves_refuse_a_run_without_its_mode_or_half_a_point():
         compression.curves([value("conversion_gain", "tt lg=0.5 rf_emf=0.002", 39.8)], "tt")
     with pytest.raises(sweeps.SweepError, match="only conversion_gain"):
         compression.curves([value("conversion_gain", "tt lg=0 rf_emf=0.002", 39.8)], "tt")
+
+
+# CH OUTPUTS
+def test_ch_curves_by_mode_and_level():
+    values = [value("filtered_gain", "tt chf_code=6.0 frf=2402000000.0 image_emf=0.0 lg=0.0 rf_emf=0.002", 38.5),
+              value("filtered_gain", "tt chf_code=6.0 frf=2402000000.0 image_emf=0.0 lg=1.0 rf_emf=0.0632456", 18.2),
+              value("filtered_gain", "tt chf_code=6.0 frf=2402000000.0 image_emf=0.0 lg=0.0 rf_emf=0.0632456", 31.0),
+              value("filtered_gain", "slow_cold chf_code=9.0 frf=2402000000.0 lg=0.0 rf_emf=0.002", 40.0),
+              value("conversion_gain", "tt frf=2.44e9 lg=0 rf_emf=0.002", 39.8)]
+    table = compression.ch_curves(values, "tt")
+    assert table[0] == [(-50.0, 38.5), (-20.0, 31.0)]
+    assert table[1] == [(-20.0, 18.2)]
+
+
+def test_ch_curves_refuse_a_level_twice_or_a_run_without_its_mode():
+    twice = [value("filtered_gain", "tt lg=0 rf_emf=0.002", 38.5), value("filtered_gain", "tt lg=0.0 rf_emf=0.002", 38.4)]
+    with pytest.raises(sweeps.SweepError, match="given twice"):
+        compression.ch_curves(twice, "tt")
+    with pytest.raises(sweeps.SweepError, match="no lg"):
+        compression.ch_curves([value("filtered_gain", "tt rf_emf=0.002", 38.5)], "tt")
+
+
+@pytest.mark.parametrize("if_points, ch_points", [([-28.0, -30.2], [-33.6, -35.1]), ([-33.6, -35.1], [-28.0, -30.2])])
+def test_switch_point_from_the_lower_of_the_if_pins_and_the_ch_outputs(if_points, ch_points):
+    assert compression.switch_points(if_points + ch_points) == (-41, -47)
