@@ -95,11 +95,11 @@ def image_filtered(args):
             lines.append([corner, "nominal" if sample is None else f"sample {sample}", str(codes[corner]),
                           sweeps.number(figures["gain_db"]), sweeps.number(figures["if_gain_db"]),
                           sweeps.number(figures["if_irr_db"]), sweeps.number(figures["irr_db"])])
+        if nominal:
+            summary.append([corner, "nominal", "", sweeps.number(nominal[0]["irr_db"])])
         if drawn:
             sample, figures = worst(drawn)
             summary.append([corner, f"{len(drawn)} samples", f"sample {sample}", sweeps.number(figures["irr_db"])])
-        if nominal:
-            summary.append([corner, "nominal", "", sweeps.number(nominal[0]["irr_db"])])
         for sample, figures in results:
             print(f"{corner} {'nominal' if sample is None else f'sample {sample}'}: code {codes[corner]}, "
                   f"irr_db {figures['irr_db']:.4g}, gain_db {figures['gain_db']:.4g}, if_irr_db {figures['if_irr_db']:.4g}")
