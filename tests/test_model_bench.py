@@ -137,3 +137,14 @@ def test_receiver_deck_without_one_mode_fails(lines):
     text = "\n".join(["Weyquad receiver", ".param frf = 2.44e9"] + lines + [".end"])
     with pytest.raises(model.ModelError, match="sets lg"):
         model_bench.receiver_text(text, ROOT / "benches", "header", "cells", True)
+
+
+@pytest.mark.parametrize("value, expected", [("1", True), ("0", False), ("1.0", True), ("0.0", False)])
+def test_receiver_check_reads_both_levels(value, expected):
+    assert model_bench.receiver_check(value) is expected
+
+
+@pytest.mark.parametrize("value", ["", "2", "yes", "-1"])
+def test_receiver_check_refuses_other_values(value):
+    with pytest.raises(ValueError):
+        model_bench.receiver_check(value)

@@ -397,6 +397,17 @@ def agreement(found, rx_gain, rx_low_gain):
 
 
 # MODEL
+def receiver_check(value):
+    """Whether the bench runs its two transistor receivers, from the rx_check parameter (1 or 0)."""
+    try:
+        number = float(value)
+    except ValueError:
+        raise ValueError(f"rx_check = {value!r} is not 0 or 1") from None
+    if number not in (0.0, 1.0):
+        raise ValueError(f"rx_check = {value!r} is not 0 or 1")
+    return number == 1.0
+
+
 def environment(bench):
     """The run folder, or None after saying which of signoff's variables is missing."""
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -441,12 +452,18 @@ def main(argv=None):
 
     # Both receiver runs go side by side first, and the block simulations follow in the slot
     # that the first one frees, so one corner of the bench never holds more than two ngspice runs.
+    # A row that reads only the model's own figures sets rx_check = 0 and skips them.
+    try:
+        checked = receiver_check(os.environ.get("SIGNOFF_RX_CHECK", "1"))
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     started = []
     try:
-        for low_gain in (False, True):
+        for low_gain in ((False, True) if checked else ()):
             run = receiver_deck(folder, low_gain)
             started.append((run, *start(run)))
-        rx_gain = receiver_gain(*started[0])
+        rx_gain = receiver_gain(*started[0]) if checked else None
 
         ppf, cell = netlist_cells()
         timeline = model.read_timeline(model.read_text(ROOT / "rtl" / "seq.sv", "seq"))
@@ -462,7 +479,8 @@ def main(argv=None):
         found = model.evaluate(blocks)
         found.update({"chf_code": code, "chf_trim_deviation_db": model.rule_deviation_db(chf["trim"], code),
                       "chf_model_error_db": chf_error})
-        found.update(agreement(found, rx_gain, receiver_gain(*started[1])))
+        if checked:
+            found.update(agreement(found, rx_gain, receiver_gain(*started[1])))
     except (model.ModelError, BenchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         for _, process, _ in started:
