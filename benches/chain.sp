@@ -7,6 +7,7 @@ Weyquad chain, 2.402 GHz to a 2 MHz IF
 .param lo_emf = 1.12     $ 8 dBm available in total from the two legs
 .param t_settle = 0.15u
 .param lg = 0           $ high gain
+.param chf_code = 6     $ nominal
 .param t_start = 0.35u
 .param t_stop = 0.85u    $ one whole 2 MHz period
 .csparam fif = {fif}

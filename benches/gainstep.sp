@@ -6,6 +6,7 @@ Weyquad core awake, LG stepped to low gain and back, LO static
 .param t_end = {t_fall + lg_hold}
 .param t_after = 1u             $ the SoC discards the IF for this long after a change
 .param window = 50n
+.param chf_code = 6             $ nominal
 .csparam t_rise = {t_rise}
 .csparam t_fall = {t_fall}
 .csparam t_end = {t_end}
@@ -13,6 +14,7 @@ Weyquad core awake, LG stepped to low gain and back, LO static
 .csparam window = {window}
 
 .include ../cells/rxcore.spice
+.include channel.spice
 
 * SUPPLIES AND REFERENCE
 * Each block's supply is read on its own pin of the core.
@@ -23,6 +25,7 @@ vmixi vddmixi 0 {vdd}
 vmixq vddmixq 0 {vdd}
 vifi vddifi 0 {vdd}
 vifq vddifq 0 {vdd}
+vchf vddchf 0 {vdd}
 vref ref 0 {vdd}
 * The SoC's reference is a PMOS mirror on its own supply, with 1.3 Mohm (slow_cold) to
 * 11 Mohm (fast_hot) at the pin.
@@ -45,7 +48,8 @@ rsettle settle 0 100
 vlg lgsource 0 pwl(0 0 {t_rise} 0 {t_rise + 1n} {vdd} {t_fall} {vdd} {t_fall + 1n} 0)
 rlg lgsource lg 1k
 
-xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle lg vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
+xcore rfin lop lon ifip ifin ifqp ifqn chip chin chqp chqn iref chf_tune0 chf_tune1 chf_tune2 chf_tune3 bias_en rf_en settle lg
++ vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq vddchf 0 rxcore
 
 * IF LOADS
 rloadi ifip ifin 10k
@@ -53,13 +57,13 @@ cloadi ifip ifin 2p
 rloadq ifqp ifqn 10k
 cloadq ifqp ifqn 2p
 
-.save i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq)
+.save i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq) i(vchf)
 .save v(xcore.vb) v(xcore.vct) v(xcore.vlo) v(xcore.vcm)
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(lg)
 
 .control
 set num_threads=1
-set blocks = ( bias lna lo mixi mixq ifi ifq )
+set blocks = ( bias lna lo mixi mixq ifi ifq chf )
 set nodes = ( vb vct vlo vcm )
 set outputs = ( ifip ifin ifqp ifqn )
 set pairs = ( ifi ifq )

@@ -7,6 +7,7 @@ Weyquad 2LO leakage to RFIN, RF source idle
 .param lo_emf = 1.12
 .param t_settle = 0.15u
 .param lg = 0           $ high gain
+.param chf_code = 6     $ nominal
 .param t_start = 0.25u
 .param t_stop = 0.5u     $ whole periods of the LO and of 2LO
 .csparam flo = {flo}

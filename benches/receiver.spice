@@ -1,7 +1,8 @@
-* The receiver core in its bench: supplies, sources through their own impedances, IF loads.
-* A deck that includes it sets frf, flo, rf_emf, lo_emf, t_settle and lg first.
+* The receiver core in its bench: supplies, sources through their own impedances, IF and CH loads.
+* A deck that includes it sets frf, flo, rf_emf, lo_emf, t_settle, lg and chf_code first.
 
 .include ../cells/rxcore.spice
+.include channel.spice
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -31,4 +32,5 @@ cloadi ifip ifin 2p
 rloadq ifqp ifqn 10k
 cloadq ifqp ifqn 2p
 
-xdut rfin lop lon ifip ifin ifqp ifqn iref en en settle lg vdd vdd vdd vdd vdd vdd vdd 0 rxcore
+xdut rfin lop lon ifip ifin ifqp ifqn chip chin chqp chqn iref chf_tune0 chf_tune1 chf_tune2 chf_tune3 en en settle lg
++ vdd vdd vdd vdd vdd vdd vdd vdd 0 rxcore

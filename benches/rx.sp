@@ -7,6 +7,7 @@ Weyquad receiver, RF tone at frf to the 8 MHz test IF
 .param lo_emf = 1.12     $ 8 dBm available in total from the two legs
 .param t_settle = 0.15u
 .param lg = 0           $ high gain
+.param chf_code = 6     $ nominal
 .param t_start = 0.25u
 .param t_stop = 0.5u     $ two IF periods, whole RF and LO periods too
 .csparam fif = {fif}

@@ -8,6 +8,7 @@ Weyquad receiver in low gain, RF tone at frf to the 8 MHz test IF at -50 and -20
 .param lo_emf = 1.12     $ 8 dBm available in total from the two legs
 .param t_settle = 0.15u
 .param lg = 1           $ low gain
+.param chf_code = 6     $ nominal
 .param t_start = 0.25u
 .param t_stop = 0.5u     $ two IF periods, whole RF and LO periods too
 .csparam frf = {frf}

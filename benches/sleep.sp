@@ -5,6 +5,7 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 .param t_off = 2u                       $ EN falls with a falling CLK edge
 .param t_en = {t_off - (cycles - 0.5) * period}
 .param lg = 0                   $ high gain
+.param chf_code = 6             $ nominal
 .param t_read = 4u                      $ 2 us after EN falls
 .csparam t_read = {t_read}
 .csparam t_ready = {t_off - 10n}
@@ -15,6 +16,7 @@ Weyquad power-down: awake with CLK running, then EN falls and CLK stops on the s
 .option method=gear
 
 .include ../cells/weyquad.spice
+.include channel.spice
 
 * SUPPLIES AND REFERENCE
 * IREF keeps flowing from its own supply, so VDD alone is read.
@@ -52,7 +54,8 @@ cloadi ifip ifin 2p
 rloadq ifqp ifqn 10k
 cloadq ifqp ifqn 2p
 
-xdut rfin lop lon ifip ifin ifqp ifqn iref clk rst_n en lg ready vdd 0 weyquad
+xdut rfin lop lon ifip ifin ifqp ifqn chip chin chqp chqn iref chf_tune0 chf_tune1 chf_tune2 chf_tune3 clk rst_n en lg ready vdd 0
++ weyquad
 
 .save i(vdd) i(viref) v(ready) v(en)
 

@@ -1,4 +1,4 @@
-.subckt rxcore RFIN LOP LON IFIP IFIN IFQP IFQN IREF BIAS_EN RF_EN SETTLE LG VDDBIAS VDDLNA VDDLO VDDMIXI VDDMIXQ VDDIFI VDDIFQ VSS
+.subckt rxcore RFIN LOP LON IFIP IFIN IFQP IFQN CHIP CHIN CHQP CHQN IREF CHF_TUNE0 CHF_TUNE1 CHF_TUNE2 CHF_TUNE3 BIAS_EN RF_EN SETTLE LG VDDBIAS VDDLNA VDDLO VDDMIXI VDDMIXQ VDDIFI VDDIFQ VDDCHF VSS
 * Each block has its own supply pin so that benches can read its current. The
 * macro ties them together at its VDD pad.
 
@@ -46,4 +46,11 @@ cifip IFIP VSS 20f  $ wire estimate, 200 um to the macro edge
 cifin IFIN VSS 20f  $ wire estimate
 cifqp IFQP VSS 20f  $ wire estimate
 cifqn IFQN VSS 20f  $ wire estimate
+
+* CHANNEL FILTER
+xchf IFIP IFIN IFQP IFQN CHIP CHIN CHQP CHQN CHF_TUNE0 CHF_TUNE1 CHF_TUNE2 CHF_TUNE3 vcm vbp RF_EN VDDCHF VSS chf
+cchip CHIP VSS 20f  $ wire estimate, 200 um to the macro edge
+cchin CHIN VSS 20f  $ wire estimate
+cchqp CHQP VSS 20f  $ wire estimate
+cchqn CHQN VSS 20f  $ wire estimate
 .ends rxcore
