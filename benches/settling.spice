@@ -1,10 +1,12 @@
 * Included by the wake and gainstep decks after their transient. The deck sets $blocks
 * (supplies, read on v<block>), $nodes (bias nodes of xcore), $outputs, $pairs (the IF
 * pairs <pair>p and <pair>n) and $comparisons, and for each comparison a vector
-* <comparison>_window: the check's averaging window, then the final value's.
+* <comparison>_window: the check's averaging window, then the final value's. A deck that
+* also sets $channels and $channel_pairs gets the CH outputs' error as ch_error_mv.
 .control
 let bias_error_pct = 0
 let if_error_mv = 0
+let ch_error_mv = 0
 let settling_failed = 0
 let run_end = time[length(time) - 1]
 
@@ -87,6 +89,38 @@ foreach comparison $comparisons
     let value = {$comparison}_{$pair}_diff_mv
     if value gt if_error_mv
       let if_error_mv = value
+    end
+  end
+
+  * CH OUTPUTS
+  if $?channels
+    foreach output $channels
+      let check = 1e99
+      let final = 1e99
+      meas tran check avg v({$output}) from=$&check_from to=$&check_to
+      meas tran final avg v({$output}) from=$&final_from to=$&final_to
+      if check gt 1e98 | final gt 1e98
+        echo "{$comparison}_{$output}_mv: measurement failed"
+        let settling_failed = 1
+      end
+      let {$comparison}_{$output}_check = check
+      let {$comparison}_{$output}_final = final
+      let {$comparison}_{$output}_mv = abs(check - final) * 1e3
+      print {$comparison}_{$output}_mv
+      let value = {$comparison}_{$output}_mv
+      if value gt ch_error_mv
+        let ch_error_mv = value
+      end
+    end
+    foreach pair $channel_pairs
+      let check = {$comparison}_{$pair}p_check - {$comparison}_{$pair}n_check
+      let final = {$comparison}_{$pair}p_final - {$comparison}_{$pair}n_final
+      let {$comparison}_{$pair}_diff_mv = abs(check - final) * 1e3
+      print {$comparison}_{$pair}_diff_mv
+      let value = {$comparison}_{$pair}_diff_mv
+      if value gt ch_error_mv
+        let ch_error_mv = value
+      end
     end
   end
 end

@@ -8,6 +8,7 @@ Weyquad wake-up from power-down, LO static or started at EN's rise
 * The LO is static unless lo_emf is set: each leg's peak EMF, started at EN's rise.
 .param lo_emf = 0
 .param flo = 1.216e9
+.param chf_code = 6             $ nominal
 * A running LO needs short steps. At 20 ps the step collapsed on a clock edge near 1 us,
 * with trapezoidal and with Gear integration alike. 25 ps gives 33 to an LO period.
 .param max_step = {lo_emf > 0 ? 25p : 0.25n}
@@ -24,6 +25,7 @@ Weyquad wake-up from power-down, LO static or started at EN's rise
 
 .include ../cells/rxcore.spice
 .include ../build/seq.spice
+.include channel.spice
 
 * SUPPLIES AND REFERENCE
 * Each block's supply is read on its own pin of the core.
@@ -34,6 +36,7 @@ vmixi vddmixi 0 {vdd}
 vmixq vddmixq 0 {vdd}
 vifi vddifi 0 {vdd}
 vifq vddifq 0 {vdd}
+vchf vddchf 0 {vdd}
 vdig vdddig 0 {vdd}
 vref ref 0 {vdd}
 * The SoC's reference is a PMOS mirror on its own supply, with 1.3 Mohm (slow_cold) to
@@ -72,7 +75,8 @@ rtie_settle settle 0 1e12
 vlg lgsource 0 0
 rlg lgsource lg 1k
 
-xcore rfin lop lon ifip ifin ifqp ifqn iref bias_en rf_en settle lg vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq 0 rxcore
+xcore rfin lop lon ifip ifin ifqp ifqn chip chin chqp chqn iref chf_tune0 chf_tune1 chf_tune2 chf_tune3 bias_en rf_en settle lg
++ vddbias vddlna vddlo vddmixi vddmixq vddifi vddifq vddchf 0 rxcore
 
 * IF LOADS
 rloadi ifip ifin 10k
@@ -80,15 +84,17 @@ cloadi ifip ifin 2p
 rloadq ifqp ifqn 10k
 cloadq ifqp ifqn 2p
 
-.save i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq)
+.save i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq) i(vchf)
 .save v(xcore.vb) v(xcore.vct) v(xcore.vlo) v(xcore.vcm)
-.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(ready) v(settle) i(vdig)
+.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(chip) v(chin) v(chqp) v(chqn) v(ready) v(settle) i(vdig)
 
 .control
-set blocks = ( bias lna lo mixi mixq ifi ifq )
+set blocks = ( bias lna lo mixi mixq ifi ifq chf )
 set nodes = ( vb vct vlo vcm )
 set outputs = ( ifip ifin ifqp ifqn )
 set pairs = ( ifi ifq )
+set channels = ( chip chin chqp chqn )
+set channel_pairs = ( chi chq )
 
 * ENABLED OPERATING POINT
 * A core that wakes into another stable state agrees with itself at 1.5 us and at
@@ -109,6 +115,9 @@ foreach node $nodes
   let start_{$node} = v(xcore.{$node})
 end
 foreach output $outputs
+  let start_{$output} = v({$output})
+end
+foreach output $channels
   let start_{$output} = v({$output})
 end
 reset
@@ -158,11 +167,19 @@ if lo_running eq 0
       let if_error_mv = value
     end
   end
+  foreach output $channels
+    let start_{$output}_mv = abs(op1.start_{$output} - wake_{$output}_final) * 1e3
+    print start_{$output}_mv
+    let value = start_{$output}_mv
+    if value gt ch_error_mv
+      let ch_error_mv = value
+    end
+  end
 end
 meas tran ready_check find v(ready) at=$&t_check
 meas tran ready_end find v(ready) at=$&t_end
 if settling_failed eq 0
-  print bias_error_pct if_error_mv
+  print bias_error_pct if_error_mv ch_error_mv
 else
   echo "wake: a measurement failed"
 end
@@ -171,13 +188,13 @@ end
 * The IF outputs and the supply current from 0.25 us before EN to 5 us after it, for
 * the datasheet. linearize puts them on the 1 ns print step of the tran line, and the
 * cut keeps the record near 0.6 MB.
-linearize v(ifip) v(ifin) v(ifqp) v(ifqn) i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq) i(vdig) v(settle) v(ready)
+linearize v(ifip) v(ifin) v(ifqp) v(ifqn) i(vbias) i(vlna) i(vlo) i(vmixi) i(vmixq) i(vifi) i(vifq) i(vchf) i(vdig) v(settle) v(ready)
 let first = floor(t_record_from / 1n + 0.5)
 let last = floor(t_record_to / 1n + 0.5)
 let if_i_all = v(ifip) - v(ifin)
 let if_q_all = v(ifqp) - v(ifqn)
 let if_cm_all = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn)) / 4
-let supply_all = -(i(vbias) + i(vlna) + i(vlo) + i(vmixi) + i(vmixq) + i(vifi) + i(vifq) + i(vdig))
+let supply_all = -(i(vbias) + i(vlna) + i(vlo) + i(vmixi) + i(vmixq) + i(vifi) + i(vifq) + i(vchf) + i(vdig))
 let record_time = time[first,last]
 let if_i = if_i_all[first,last]
 let if_q = if_q_all[first,last]
