@@ -1,9 +1,12 @@
 Weyquad IF amplifier response testbench
 
+.param chf_code = 6     $ nominal
+
 * SUPPLIES AND ENABLES
 vddb vddb 0 {vdd}
 vddm vddm 0 {vdd}
 vddi vddi 0 {vdd}
+vchf vddchf 0 {vdd}
 ven en 0 {vdd}
 vset settle 0 0
 iref 0 iref 10u
@@ -15,6 +18,16 @@ xmix rfp rfn lo0 lo90 lo180 lo270 mixp mixn vcm vbp en vddm 0 mixer
 xif mixp mixn ifp ifn settle vcm vbp en vddi 0 ifamp
 rload ifp ifn 10k
 cload ifp ifn 2p
+
+* CHANNEL FILTER AS THE IF PINS' LOAD
+* The Q amplifier idles at its own operating point, because the filter's input resistors
+* load each IF pair through their own virtual grounds.
+xmixq rfp rfn lo0 lo90 lo180 lo270 mqp mqn vcm vbp en vddm 0 mixer
+xifq mqp mqn ifqp ifqn settle vcm vbp en vddi 0 ifamp
+rloadq ifqp ifqn 10k
+cloadq ifqp ifqn 2p
+xchf ifp ifn ifqp ifqn chip chin chqp chqn chf_tune0 chf_tune1 chf_tune2 chf_tune3 vcm vbp en vddchf 0 chf
+.include channel.spice
 
 * STATIC RF AND LO
 brf rfs 0 v=v(vct)
