@@ -59,6 +59,15 @@ def test_analog_configuration_is_extracted(config):
     assert datasheet.view(config.rows[2], config) == "extracted"
 
 
+@pytest.mark.parametrize("figure, expected", [
+    ("chf.passband_db", "schematic"),
+    ("chf.chain_gain_db", "filter extracted, other blocks schematic"),
+    ("chf.model_error_db", "model"),
+])
+def test_channel_filter_bench_views(config, figure, expected):
+    assert datasheet.view(datasheet.Row("filter", figure, max=1), config) == expected
+
+
 def test_unknown_bench_fails(config):
     row = datasheet.Row("trim", "trim.code", max=15)
     with pytest.raises(datasheet.DatasheetError, match="bench trim"):

@@ -9,7 +9,10 @@ from . import sweeps
 
 TYPICAL = "tt"
 RECEIVER_BENCHES = ("rx", "rxlg", "chain", "leak", "sleep", "wake", "gainstep", "lolevel")
-SCHEMATIC_BENCHES = ("lna", "mixer", "ifamp", "loops")
+SCHEMATIC_BENCHES = ("lna", "mixer", "ifamp", "loops", "chf", "chfswing")
+# The channel filter bench also runs the whole receiver to the CH outputs, and the model beside it.
+RECEIVER_FIGURES = ("chf.chain_gain_db",)
+MODEL_FIGURES = ("chf.model_error_db",)
 LOGIC_BENCHES = {"seq_bench": "RTL simulation (Icarus)", "seq_reset": "RTL simulation (Icarus)", "seq_flow": "OpenROAD flow"}
 CONDITION_NAMES = {"frf": ("", 1e9, "GHz"), "flo": ("LO ", 1e9, "GHz"), "temp": ("", 1, "C"), "vdd": ("", 1, "V")}
 COLUMNS = ["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Run", "View"]
@@ -90,13 +93,13 @@ def load_config(path, root="."):
 
 def view(row, config):
     """Which netlist a row's figure comes from."""
-    if row.figure.startswith("model."):
+    if row.figure.startswith("model.") or row.figure in MODEL_FIGURES:
         return "model"
     if row.bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[row.bench]
     if config.kind == "analog":
         return "extracted"
-    if row.bench in RECEIVER_BENCHES:
+    if row.bench in RECEIVER_BENCHES or row.figure in RECEIVER_FIGURES:
         if "ppf" in config.drawn:
             return "filter extracted, other blocks schematic"
         return "schematic"
