@@ -409,3 +409,45 @@ Wake-up with the LO running stopped at a clock edge
   both edges, and 25 ps ran through a short trial to 1.3 us, so the failure follows
   the 20 ps grid. The wake deck now takes 25 ps with the LO running, and the
   settling measurement fails when the transient ends before its windows.
+
+Channel filter
+--------------
+
+Output PMOS gate below the input pair's drains
+  The first OTA had an NMOS pair at VCM on PMOS diode loads driving PMOS output
+  devices. pfet_01v8 needs 1.14 V of gate drive at 10 uA and 4/0.5 um at tt and
+  1.26 V at slow_cold, so the loads' drains sat at 0.56 V at slow_cold, level with
+  the pair's tail. The pair now folds onto PMOS cascodes whose gate follows the tail.
+
+Bank switches off at integrator 3
+  The CH outputs at VDD/2 pulled the third virtual grounds to 0.61 VDD (0.99 V at
+  slow_cold), where a 40 um PMOS switch measured 10.6 kohm against 368 ohm at VCM
+  and an NMOS switch 1.6 Mohm. A resistor from VDD to each of these virtual grounds,
+  equal to rd3 and rx3 in parallel, lifts them to VCM. It carries no signal.
+
+Common-mode ring near 40 MHz
+  With each output's NMOS copying the whole opposite PMOS current, the filter rang
+  between 0.18 and 1.6 V on all four CH pins in a transient with no input, although
+  every differential and CMFB loop measured by Tian's method had over 80 degrees.
+  The copy came out 1.3 times the PMOS current, because the mirrors sit at unequal
+  drain voltages, so the common mode of A and of the outputs formed a positive loop
+  through Cc that no probe broke. The copy is now about half the PMOS current and a
+  CMFB-driven sink carries the rest. A probe in the Cc branch then read no crossover
+  in common mode for integrators 1 and 2 and 111 degrees for integrator 3 at tt.
+
+Input pair in triode at the swing peaks
+  A level-shift resistor, bypassed by a MIM, first joined the folded node to A. At
+  1.1 V peak differential out at +3 MHz the folded node followed A down to 0.575 V,
+  20 mV above the tail, and compression read 2.5 dB at tt and 4.8 dB at slow_cold.
+  The cascode holds the folded node, and compression fell to 0.20 dB at tt.
+
+CMFB of the output OTAs at 4 degrees
+  With a mirror load the output OTAs' CMFB loop had 50 dB of gain and a second pole
+  near 3 MHz at the CH common mode, and crossed at 19 MHz with 4 degrees of margin.
+  A 50 kohm resistor across the mirror output now sets 18 dB of gain, and 3.3 pF
+  sets the crossover near 6 MHz.
+
+Swing figure at the nominal code
+  At slow_cold the nominal code 6 leaves the centre near 1.6 MHz, so the drive for
+  1.1 V at +3 MHz was 3.2 V and compression read 7.1 dB. The swing bench now searches
+  the code at 27 C and 1.8 V first, as the tester does, and holds it.
