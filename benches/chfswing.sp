@@ -51,7 +51,7 @@ cloadq chqp chqn 2p
 
 .control
 set num_threads = 1
-save v(chip) v(chin) v(vdd)
+save v(chip) v(chin) v(vdd) i(vdd)
 
 * CODE SEARCH
 * As on a tester, the code is the one whose responses at 1 and 3 MHz are closest, taken at
@@ -99,6 +99,13 @@ alter vt0 dc = $best_bits[1] * $corner_vdd
 alter vt1 dc = $best_bits[2] * $corner_vdd
 alter vt2 dc = $best_bits[3] * $corner_vdd
 alter vt3 dc = $best_bits[4] * $corner_vdd
+
+* RESTING SUPPLY CURRENT
+* Taken from a short transient without the tone, at the corner's own supply.
+tran 1n 1u 0 1n
+let late = time ge 0.5u
+let chf_power_mw = -mean(late * i(vdd)) / mean(late) * $corner_vdd * 1e3
+echo "chf_power_mw = $&chf_power_mw"
 
 * Small-signal gain at the tone sets the drive for the wanted swing.
 ac lin 1 $&ftone $&ftone

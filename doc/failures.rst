@@ -451,3 +451,29 @@ Swing figure at the nominal code
   At slow_cold the nominal code 6 leaves the centre near 1.6 MHz, so the drive for
   1.1 V at +3 MHz was 3.2 V and compression read 7.1 dB. The swing bench now searches
   the code at 27 C and 1.8 V first, as the tester does, and holds it.
+
+Passband centred two codes high
+  The stand-in's resistor lengths scale 29 kohm per 60.5 um, but res_high_po at
+  w = 0.69 um measures 471 ohm/um plus 525 ohm of ends at tt, so the 7 to 12 kohm
+  resistors came out 4 to 6 % high, and with ideal OTAs the best code at tt was 4.
+  Lengths now come from the fitted line.
+
+Upper passband edge peaking at the hot corners
+  The OTAs' delay enhanced the Q of the upper-edge poles. At slow_hot, with the
+  code found at 27 C, the response read +2.1 dB at 2.5 MHz and -2.5 dB at 3 MHz
+  (3.2 dB of passband deviation), and more damping only lowered the whole passband.
+  A resistor between each OTA output and its integrating capacitors gives a lead of
+  about 1/(2 pi 56 MHz), and the passband deviation at slow_hot fell to 0.86 dB.
+
+Long sinks off their reference
+  The first-stage sinks went from L = 1 to 4 um at the same W/L against flicker
+  noise, and carried 25 uA instead of 15 uA, which raised the filter's current at
+  tt from 1.28 to 1.60 mA. They are now 9.6 um wide per 10 uA.
+
+Lift resistors in sleep
+  With the lift resistors on VDD, the filter drew 154 uA at fast_hot with EN low,
+  through the network into the source at the IF pins. A PMOS switch now feeds them,
+  and the OTAs' sense dividers open in sleep. A 20 um PMOS switch of L = 0.15 um
+  still left 0.95 uA, because pfet_01v8 leaks 5.8 nA/um there at that length
+  against 0.4 pA/um at 0.5 um. The switch and the tuning inverters' PMOS now have
+  L = 0.5 um, and the filter draws 1.8 nA.
