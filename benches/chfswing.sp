@@ -37,21 +37,22 @@ vip sip cm dc 0 ac 0.5 sin(0 0 {ftone} 0 0 0)
 vin sin cm dc 0 ac 0.5 180 sin(0 0 {ftone} 0 0 180)
 vqp sqp cm dc 0 ac 0.5 -90 sin(0 0 {ftone} 0 0 -90)
 vqn sqn cm dc 0 ac 0.5 90 sin(0 0 {ftone} 0 0 90)
-rip sip iip 665
-rin sin iin 665
-rqp sqp iqp 665
-rqn sqn iqn 665
+* The source and load resistors are kept out of the noise figure, which is the filter's own.
+rip sip iip 665 noisy=0
+rin sin iin 665 noisy=0
+rqp sqp iqp 665 noisy=0
+rqn sqn iqn 665 noisy=0
 
 * FILTER AND LOADS
 xchf iip iin iqp iqn chip chin chqp chqn tune0 tune1 tune2 tune3 vcm vbp en vdd 0 chf
-rloadi chip chin 10k
+rloadi chip chin 10k noisy=0
 cloadi chip chin 2p
-rloadq chqp chqn 10k
+rloadq chqp chqn 10k noisy=0
 cloadq chqp chqn 2p
 
 .control
 set num_threads = 1
-save v(chip) v(chin) v(vdd) i(vdd)
+save v(chip) v(chin) v(vdd) i(vdd) onoise_spectrum
 
 * CODE SEARCH
 * As on a tester, the code is the one whose responses at 1 and 3 MHz are closest, taken at
@@ -106,6 +107,16 @@ tran 1n 1u 0 1n
 let late = time ge 0.5u
 let chf_power_mw = -mean(late * i(vdd)) / mean(late) * $corner_vdd * 1e3
 echo "chf_power_mw = $&chf_power_mw"
+
+* NOISE
+* The output density at the I pair at 2 MHz over the gain of the quadrature drive there, so
+* the figure is referred to the differential I input for the wanted sideband.
+ac lin 1 2meg 2meg
+let passband = abs(v(chip) - v(chin))
+set passband_gain = "$&passband"
+noise v(chip, chin) vip lin 1 2meg 2meg
+let chf_noise_nv = noise1.onoise_spectrum / $passband_gain * 1e9
+echo "chf_noise_nv = $&chf_noise_nv"
 
 * Small-signal gain at the tone sets the drive for the wanted swing.
 ac lin 1 $&ftone $&ftone

@@ -188,76 +188,80 @@ foreach level 0 1
     end
   end
 
-  * CHANNEL FILTER OTAS
-  set index = 1
-  repeat 6
-    set ota = $otas[$index]
-    set ground = $grounds[$index]
-    let next = $index + 1
-    set index = "$&next"
+end
 
-    * Differential
-    alter @v.xchf.x{$ota}.vprobep[acmag] = 1
-    alter @v.xchf.x{$ota}.vproben[acmag] = 1
-    alter @v.xchf.x{$ota}.vproben[acphase] = 180
-    ac dec 40 1k 10g
-    set voltplot = $curplot
-    alter @v.xchf.x{$ota}.vprobep[acmag] = 0
-    alter @v.xchf.x{$ota}.vproben[acmag] = 0
-    alter @v.xchf.x{$ota}.vproben[acphase] = 0
-    alter i{$ground}p acmag = 1
-    alter i{$ground}n acmag = 1
-    alter i{$ground}n acphase = 180
-    ac dec 40 1k 10g
-    alter i{$ground}p acmag = 0
-    alter i{$ground}n acmag = 0
-    alter i{$ground}n acphase = 0
-    let vxa = ({$voltplot}.v(xchf.{$ground}p)-{$voltplot}.v(xchf.{$ground}n))/2
-    let iia = ({$voltplot}.i(v.xchf.x{$ota}.vprobep)-{$voltplot}.i(v.xchf.x{$ota}.vproben))/2
-    let vxb = (v(xchf.{$ground}p)-v(xchf.{$ground}n))/2
-    let iib = (i(v.xchf.x{$ota}.vprobep)-i(v.xchf.x{$ota}.vproben))/2
-    let t = -1/(1-1/(2*(iia*vxb-vxa*iib)+vxa+iib))
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
-    let phase = 1e99
-    meas ac phase find tph when tdb=0 fall=last
-    if phase > 1e98
-      echo "chf_{$ota}_pm_{$state}_deg: no crossover found"
-      set missing = 1
-    else
-      let pm = 180+phase
-      echo "chf_{$ota}_pm_{$state}_deg = $&pm"
-      if pm < $chf_worst
-        set chf_worst = "$&pm"
-      end
+* CHANNEL FILTER OTAS
+* With SETTLE open only, the filter's state while receiving; SETTLE changes only the source
+* impedance at the filter's input resistors.
+alter vsetctl dc = 0
+set index = 1
+repeat 6
+  set ota = $otas[$index]
+  set ground = $grounds[$index]
+  let next = $index + 1
+  set index = "$&next"
+
+  * Differential
+  alter @v.xchf.x{$ota}.vprobep[acmag] = 1
+  alter @v.xchf.x{$ota}.vproben[acmag] = 1
+  alter @v.xchf.x{$ota}.vproben[acphase] = 180
+  ac dec 20 10k 2g
+  set voltplot = $curplot
+  alter @v.xchf.x{$ota}.vprobep[acmag] = 0
+  alter @v.xchf.x{$ota}.vproben[acmag] = 0
+  alter @v.xchf.x{$ota}.vproben[acphase] = 0
+  alter i{$ground}p acmag = 1
+  alter i{$ground}n acmag = 1
+  alter i{$ground}n acphase = 180
+  ac dec 20 10k 2g
+  alter i{$ground}p acmag = 0
+  alter i{$ground}n acmag = 0
+  alter i{$ground}n acphase = 0
+  let vxa = ({$voltplot}.v(xchf.{$ground}p)-{$voltplot}.v(xchf.{$ground}n))/2
+  let iia = ({$voltplot}.i(v.xchf.x{$ota}.vprobep)-{$voltplot}.i(v.xchf.x{$ota}.vproben))/2
+  let vxb = (v(xchf.{$ground}p)-v(xchf.{$ground}n))/2
+  let iib = (i(v.xchf.x{$ota}.vprobep)-i(v.xchf.x{$ota}.vproben))/2
+  let t = -1/(1-1/(2*(iia*vxb-vxa*iib)+vxa+iib))
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let phase = 1e99
+  meas ac phase find tph when tdb=0 fall=last
+  if phase > 1e98
+    echo "chf_{$ota}_pm_deg: no crossover found"
+    set missing = 1
+  else
+    let pm = 180+phase
+    echo "chf_{$ota}_pm_deg = $&pm"
+    if pm < $chf_worst
+      set chf_worst = "$&pm"
     end
+  end
 
-    * Common mode
-    alter @v.xchf.x{$ota}.vprobec[acmag] = 1
-    ac dec 40 1k 10g
-    set voltplot = $curplot
-    alter @v.xchf.x{$ota}.vprobec[acmag] = 0
-    alter i{$ota} acmag = 1
-    ac dec 40 1k 10g
-    alter i{$ota} acmag = 0
-    let vxa = {$voltplot}.v(xchf.x{$ota}.s)
-    let iia = {$voltplot}.i(v.xchf.x{$ota}.vprobec)
-    let vxb = v(xchf.x{$ota}.s)
-    let iib = i(v.xchf.x{$ota}.vprobec)
-    let t = -1/(1-1/(2*(iia*vxb-vxa*iib)+vxa+iib))
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
-    let phase = 1e99
-    meas ac phase find tph when tdb=0 fall=last
-    if phase > 1e98
-      echo "chf_{$ota}_cmfb_pm_{$state}_deg: no crossover found"
-      set missing = 1
-    else
-      let pm = 180+phase
-      echo "chf_{$ota}_cmfb_pm_{$state}_deg = $&pm"
-      if pm < $chf_cmfb_worst
-        set chf_cmfb_worst = "$&pm"
-      end
+  * Common mode
+  alter @v.xchf.x{$ota}.vprobec[acmag] = 1
+  ac dec 20 10k 2g
+  set voltplot = $curplot
+  alter @v.xchf.x{$ota}.vprobec[acmag] = 0
+  alter i{$ota} acmag = 1
+  ac dec 20 10k 2g
+  alter i{$ota} acmag = 0
+  let vxa = {$voltplot}.v(xchf.x{$ota}.s)
+  let iia = {$voltplot}.i(v.xchf.x{$ota}.vprobec)
+  let vxb = v(xchf.x{$ota}.s)
+  let iib = i(v.xchf.x{$ota}.vprobec)
+  let t = -1/(1-1/(2*(iia*vxb-vxa*iib)+vxa+iib))
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let phase = 1e99
+  meas ac phase find tph when tdb=0 fall=last
+  if phase > 1e98
+    echo "chf_{$ota}_cmfb_pm_deg: no crossover found"
+    set missing = 1
+  else
+    let pm = 180+phase
+    echo "chf_{$ota}_cmfb_pm_deg = $&pm"
+    if pm < $chf_cmfb_worst
+      set chf_cmfb_worst = "$&pm"
     end
   end
 end
