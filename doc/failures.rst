@@ -419,3 +419,71 @@ Filter .ac refused as too short
   64 rows that the tone fits of the transient records need, and the filter's
   ``.ac`` writes 36 points at each sign of frequency. Each record reader of the
   model bench now states its own least count, two rows for the ``.ac``.
+
+Channel filter
+--------------
+
+Output PMOS gate below the input pair's drains
+  The first OTA had an NMOS pair at VCM on PMOS diode loads driving PMOS output
+  devices. pfet_01v8 needs 1.14 V of gate drive at 10 uA and 4/0.5 um at tt and
+  1.26 V at slow_cold, so the loads' drains sat at 0.56 V at slow_cold, level with
+  the pair's tail. The pair now folds onto PMOS cascodes whose gate follows the tail.
+
+Bank switches off at integrator 3
+  The CH outputs at VDD/2 pulled the third virtual grounds to 0.61 VDD (0.99 V at
+  slow_cold), where a 40 um PMOS switch measured 10.6 kohm against 368 ohm at VCM
+  and an NMOS switch 1.6 Mohm. A resistor from VDD to each of these virtual grounds,
+  equal to rd3 and rx3 in parallel, lifts them to VCM. It carries no signal.
+
+Common-mode ring near 40 MHz
+  With each output's NMOS copying the whole opposite PMOS current, the filter rang
+  between 0.18 and 1.6 V on all four CH pins in a transient with no input, although
+  every differential and CMFB loop measured by Tian's method had over 80 degrees.
+  The copy came out 1.3 times the PMOS current, because the mirrors sit at unequal
+  drain voltages, so the common mode of A and of the outputs formed a positive loop
+  through Cc that no probe broke. The copy is now about half the PMOS current and a
+  CMFB-driven sink carries the rest. A probe in the Cc branch then read no crossover
+  in common mode for integrators 1 and 2 and 111 degrees for integrator 3 at tt.
+
+Input pair in triode at the swing peaks
+  A level-shift resistor, bypassed by a MIM, first joined the folded node to A. At
+  1.1 V peak differential out at +3 MHz the folded node followed A down to 0.575 V,
+  20 mV above the tail, and compression read 2.5 dB at tt and 4.8 dB at slow_cold.
+  The cascode holds the folded node, and compression fell to 0.20 dB at tt.
+
+CMFB of the output OTAs at 4 degrees
+  With a mirror load the output OTAs' CMFB loop had 50 dB of gain and a second pole
+  near 3 MHz at the CH common mode, and crossed at 19 MHz with 4 degrees of margin.
+  A 50 kohm resistor across the mirror output now sets 18 dB of gain, and 3.3 pF
+  sets the crossover near 6 MHz.
+
+Swing figure at the nominal code
+  At slow_cold the nominal code 6 leaves the centre near 1.6 MHz, so the drive for
+  1.1 V at +3 MHz was 3.2 V and compression read 7.1 dB. The swing bench now searches
+  the code at 27 C and 1.8 V first, as the tester does, and holds it.
+
+Passband centred two codes high
+  The stand-in's resistor lengths scale 29 kohm per 60.5 um, but res_high_po at
+  w = 0.69 um measures 471 ohm/um plus 525 ohm of ends at tt, so the 7 to 12 kohm
+  resistors came out 4 to 6 % high, and with ideal OTAs the best code at tt was 4.
+  Lengths now come from the fitted line.
+
+Upper passband edge peaking at the hot corners
+  The OTAs' delay enhanced the Q of the upper-edge poles. At slow_hot, with the
+  code found at 27 C, the response read +2.1 dB at 2.5 MHz and -2.5 dB at 3 MHz
+  (3.2 dB of passband deviation), and more damping only lowered the whole passband.
+  A resistor between each OTA output and its integrating capacitors gives a lead of
+  about 1/(2 pi 56 MHz), and the passband deviation at slow_hot fell to 0.86 dB.
+
+Long sinks off their reference
+  The first-stage sinks went from L = 1 to 4 um at the same W/L against flicker
+  noise, and carried 25 uA instead of 15 uA, which raised the filter's current at
+  tt from 1.28 to 1.60 mA. They are now 9.6 um wide per 10 uA.
+
+Lift resistors in sleep
+  With the lift resistors on VDD, the filter drew 154 uA at fast_hot with EN low,
+  through the network into the source at the IF pins. A PMOS switch now feeds them,
+  and the OTAs' sense dividers open in sleep. A 20 um PMOS switch of L = 0.15 um
+  still left 0.95 uA, because pfet_01v8 leaks 5.8 nA/um there at that length
+  against 0.4 pA/um at 0.5 um. The switch and the tuning inverters' PMOS now have
+  L = 0.5 um, and the filter draws 1.8 nA.
