@@ -409,3 +409,32 @@ Wake-up with the LO running stopped at a clock edge
   both edges, and 25 ps ran through a short trial to 1.3 us, so the failure follows
   the 20 ps grid. The wake deck now takes 25 ps with the LO running, and the
   settling measurement fails when the transient ends before its windows.
+
+Channel filter bench and receiver plumbing
+------------------------------------------
+
+Filter off in every .ac run
+  The first filter deck held EN in a PWL source with a ``dc`` value of VDD, so
+  that a later transient could raise it. ngspice took the PWL's time-zero value
+  of 0 V for the operating point of ``.ac`` as well, and the filter and both IF
+  amplifiers were off in the response. EN's PWL now starts at VDD, and the
+  supply transient alters it to rise after 0.1 us.
+
+Power-down current through the filter's input resistors
+  With a filter of ideal integrators connected, the sleep bench read 50.8 uA at
+  tt against 2 uA, all of it in the two mixers' supplies. In sleep the mixer pulls
+  its PMOS load gates low, so the mixer outputs sit at VDD, and the IF amplifier
+  shorts its coupling capacitors, so Rin and Rf carry that level to the IF pins.
+  Before the filter, the pins saw only the differential load. The ideal
+  integrators hold their virtual grounds near the sleeping VCM (0.17 V), and the
+  filter's input resistors close a path from VDD to VSS (IF pins at 0.42 V). No
+  fix is in the benches. The filter cell must leave its inputs with no DC path to
+  VSS in sleep, which the sleep bench checks once the transistor cell is in.
+
+Settling runs outside signoff read 0.6 dB low
+  The first runs that set the filtered chain's record length were made with
+  ngspice on the decks that the bench writes, outside signoff, and read 38.00 dB
+  at 2.402 GHz where the bench read 38.60 dB. signoff starts ngspice with its own
+  ``.spiceinit``, which selects the HSPICE compatibility mode (``ngbehavior=hsa``)
+  that the kit's models are evaluated under. Copied into the run folder, it gave
+  the bench's figure, and the record length was set again from those runs.
