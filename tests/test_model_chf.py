@@ -139,7 +139,7 @@ def test_cell_is_read_by_instance_name():
     assert cell["fixed"][3] == ("sky130_fd_pr__cap_mim_m3_1", "l=38.47 w=38.47")
     assert [len(units) for units in cell["bank"][1]] == [1, 2, 4, 8]
     resistors, capacitors = model.chf_geometries(cell)
-    assert len(resistors) == 7
+    assert len(resistors) == 10
     assert len(capacitors) == 6
 
 
@@ -302,3 +302,13 @@ def test_whole_periods_of_each_tone():
     assert (stop - start) * 1.239e9 == pytest.approx(154)
     with pytest.raises(model.ModelError, match="no whole period"):
         model_bench.whole_periods(1e6, 50e-9, 175e-9)
+
+
+def test_lead_resistor_turns_the_capacitor_into_a_series_rc():
+    s = 2j * math.pi * 1e6
+    assert model.capacitor_admittance(s, 1e-12, 0.0) == pytest.approx(s * 1e-12)
+    # at the corner 1/(2 pi R C) the admittance is half the capacitor's, at 45 degrees
+    corner = 1 / (2 * math.pi * 1e3 * 1e-12)
+    y = model.capacitor_admittance(2j * math.pi * corner, 1e-12, 1e3)
+    assert abs(y) == pytest.approx(1 / 1e3 / math.sqrt(2))
+    assert np.angle(y, deg=True) == pytest.approx(45)

@@ -330,6 +330,8 @@ def check_fit(coefficients, frequencies, response, band, tolerance=0.01):
 
 # CHANNEL FILTER NETLIST
 CHF_ROLES = ("rin", "rd1", "r21", "rx1", "r12", "r32", "rx2", "r23", "rd3", "rx3")
+# Each integrating capacitor sits behind a small series resistor, a phase lead against the OTA's delay.
+CHF_LEADS = ("lead1", "lead2", "lead3")
 CHF_INTEGRATORS = (1, 2, 3)
 CHF_BITS = 4
 CHF_CODES = range(2 ** CHF_BITS)
@@ -393,7 +395,7 @@ def read_chf(text, name="chf"):
             raise ModelError(f"chf: {instance} is a {found[0]}, not a {kind}")
         return found
 
-    resistors = {role: geometry(f"x{role}ip", "res_") for role in CHF_ROLES}
+    resistors = {role: geometry(f"x{role}ip", "res_") for role in CHF_ROLES + CHF_LEADS}
     fixed = {k: geometry(f"xcf{k}ip", "cap_mim") for k in CHF_INTEGRATORS}
     units = {}
     for instance in devices:
@@ -443,28 +445,35 @@ def chf_capacitance(values, integrator, code):
     return values["fixed"][integrator] + sum(c for bit, c in enumerate(values["bits"][integrator]) if code >> bit & 1)
 
 
+def capacitor_admittance(s, capacitance, lead):
+    """An integrating capacitor behind its series phase-lead resistor."""
+    return s * capacitance / (1 + s * capacitance * lead)
+
+
 def chf_response(values, code, frequencies):
     """x3 / vin of the I + jQ filter at each signed IF, positive where IFI leads IFQ.
 
     Each integrator's cross-coupling resistor adds -j x_k / R_xk to its own input current, so
 
-        (s C1 - j/Rx1 + 1/Rd1) x1 + x2/R21                =  vin/Rin
-        -x1/R12 + (s C2 - j/Rx2) x2 + x3/R32              =  0
-        -x2/R23 + (s C3 - j/Rx3 + 1/Rd3) x3               =  0
+        (Y1 - j/Rx1 + 1/Rd1) x1 + x2/R21                  =  vin/Rin
+        -x1/R12 + (Y2 - j/Rx2) x2 + x3/R32                =  0
+        -x2/R23 + (Y3 - j/Rx3 + 1/Rd3) x3                 =  0
 
-    which is the low-pass prototype at s - j omega_0 when every R_xk C_k is 1/omega_0.
+    with Y_k = s C_k / (1 + s C_k R_lead,k), which is the low-pass prototype at s - j omega_0
+    when the leads are zero and every R_xk C_k is 1/omega_0.
     """
     r = values["r"]
-    c1, c2, c3 = (chf_capacitance(values, k, code) for k in CHF_INTEGRATORS)
     s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, float))
+    y1, y2, y3 = (capacitor_admittance(s, chf_capacitance(values, k, code), r.get(f"lead{k}", 0.0))
+                  for k in CHF_INTEGRATORS)
     matrix = np.zeros((len(s), 3, 3), complex)
-    matrix[:, 0, 0] = s * c1 - 1j / r["rx1"] + 1 / r["rd1"]
+    matrix[:, 0, 0] = y1 - 1j / r["rx1"] + 1 / r["rd1"]
     matrix[:, 0, 1] = 1 / r["r21"]
     matrix[:, 1, 0] = -1 / r["r12"]
-    matrix[:, 1, 1] = s * c2 - 1j / r["rx2"]
+    matrix[:, 1, 1] = y2 - 1j / r["rx2"]
     matrix[:, 1, 2] = 1 / r["r32"]
     matrix[:, 2, 1] = -1 / r["r23"]
-    matrix[:, 2, 2] = s * c3 - 1j / r["rx3"] + 1 / r["rd3"]
+    matrix[:, 2, 2] = y3 - 1j / r["rx3"] + 1 / r["rd3"]
     drive = np.zeros((len(s), 3, 1), complex)
     drive[:, 0, 0] = 1 / r["rin"]
     return np.linalg.solve(matrix, drive)[:, 2, 0]

@@ -1,6 +1,9 @@
 .subckt chf IIP IIN IQP IQN CHIP CHIN CHQP CHQN TUNE0 TUNE1 TUNE2 TUNE3 VCM VBP EN VDD VSS
 * RESISTORS, I CHANNEL, P SIDE
 xrinip IIP g1ip VSS sky130_fd_pr__res_high_po w=0.69 l=31.29
+xlead1ip x1in c1ip VSS sky130_fd_pr__res_high_po w=5.73 l=3.13
+xlead2ip x2in c2ip VSS sky130_fd_pr__res_high_po w=5.73 l=3.66
+xlead3ip CHIN c3ip VSS sky130_fd_pr__res_high_po w=5.73 l=18.3
 xrd1ip x1in g1ip VSS sky130_fd_pr__res_high_po w=0.69 l=31.29
 xr21ip x2in g1ip VSS sky130_fd_pr__res_high_po w=0.69 l=31.29
 xrx1ip x1qn g1ip VSS sky130_fd_pr__res_high_po w=0.69 l=21.91
