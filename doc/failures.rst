@@ -516,3 +516,22 @@ Settling runs outside signoff read 0.6 dB low
   ``.spiceinit``, which selects the HSPICE compatibility mode (``ngbehavior=hsa``)
   that the kit's models are evaluated under. Copied into the run folder, it gave
   the bench's figure, and the record length was set again from those runs.
+
+Channel filter noise over its budget
+  The model's noise figure at the 2 MHz channel IF rose by 3.35 dB at tt with the
+  filter, against 0.5 dB. The filter's own noise, referred to its input pins, is 152 to
+  164 nV/sqrt(Hz) at tt, where the plan expected 44. The OTA input pairs dominate
+  through the integrators' noise gain, and the resistor network alone, with ideal
+  OTAs, already gives about 71 nV/sqrt(Hz): the cross-coupling resistors of the complex
+  leapfrog add to the 15 kohm input resistors. Three attempts were made. Input pairs at
+  1 um and sinks at 4 um against flicker noise took the output noise from 200 to
+  172 nV/sqrt(Hz). More current in the integrator-2 OTAs took it to 157. The ideal-OTA
+  network set the floor at 71. The row stays open in signoff/pending; reaching the plan's
+  figure needs several times the 2.5 mW budget or another topology.
+
+Model of the channel filter against its .ac
+  The model's H(s - j w0) differed from the transistor filter's .ac by 3.14 dB at tt.
+  The cell places a phase-lead resistor in series with every integrating capacitor
+  against the OTAs' delay, and the model had neither. With the leads read from the cell
+  the difference is 2.41 dB. The OTAs' delay itself is not in the model yet, so the row
+  stays open.
