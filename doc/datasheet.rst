@@ -17,16 +17,20 @@ A cascode LNA with inductive source degeneration drives a 5:4 transformer to
 differential, and takes a step of about 20 dB in low gain (LG high). Two top-LO sub-harmonic mixers, I and Q, take four LO phases each from an
 RC octet-phase polyphase filter and eight linear CMOS inverter buffers. The four switches
 on each shared source node cancel 2LO there. A resistive-feedback IF amplifier follows
-each mixer and drives the IF pair. A bias block mirrors IREF to every block, and a small
+each mixer and drives the IF pair. A complex active-RC band-pass filter on the two IF
+pairs passes the 2 MHz channel IF of the upper sideband to the CH pairs. A bias block
+mirrors IREF to every block, and a small
 sequencer enables bias, then the RF blocks, and briefly shorts the IF coupling pole
 before it raises READY.
 
 .. code-block:: text
 
-                 lna (LG: low gain)                    mixer (I)                       ifamp (I)
-   RFIN --[Lg, Cp, cascode, Ls, tank, 5:4 T]--+--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFIP, IFIN
-                                              +--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFQP, IFQN
-                                                       mixer (Q)                       ifamp (Q)
+                 lna (LG: low gain)                    mixer (I)                       ifamp (I)              chf
+   RFIN --[Lg, Cp, cascode, Ls, tank, 5:4 T]--+--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--+--> IFIP, IFIN
+                                              |                                                                +--[I]--> CHIP, CHIN
+                                              |                                                                +--[Q]--> CHQP, CHQN
+                                              +--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--+--> IFQP, IFQN
+                                                       mixer (Q)                       ifamp (Q)      CHF_TUNE[3:0] --> chf
    LOP, LON --[ppf: 3-stage octet RC]--PH0..PH7--[8 x lobuf, AC-coupled to VLO]--+-- PH0, PH2, PH4, PH6 --> mixer (I)
                                                                                  +-- PH1, PH3, PH5, PH7 --> mixer (Q)
    IREF --[bias]--> VB, VCT, VLO, VCM, IBUF, VBP       CLK, RST_N, EN --[seq]--> bias_en, rf_en, settle, READY
@@ -49,13 +53,22 @@ Pins
      - RF, single-ended, 50 ohm, 2.40 to 2.4835 GHz, DC-blocked inside
    * - LOP, LON
      - input
-     - LO, 1.196 to 1.238 GHz, two antiphase legs, each from 50 ohm, no DC
+     - LO, 1.196 to 1.241 GHz, two antiphase legs, each from 50 ohm, no DC
    * - IFIP, IFIN
      - output
      - I pair, common mode about 0.75 VDD
    * - IFQP, IFQN
      - output
      - Q pair, common mode about 0.75 VDD
+   * - CHIP, CHIN
+     - output
+     - Channel-filtered I pair, common mode about 0.5 VDD
+   * - CHQP, CHQN
+     - output
+     - Channel-filtered Q pair, common mode about 0.5 VDD
+   * - CHF_TUNE0 to CHF_TUNE3
+     - input
+     - Channel filter's capacitor code (CHF_TUNE0 the LSB), a factory trim held static
    * - LG
      - input
      - Low gain, active high. A static level from the SoC's gain control, ignored asleep
@@ -110,7 +123,7 @@ Operating conditions
    * - LO frequency, (RF - IF) / 2
      - 1.196
      -
-     - 1.238
+     - 1.241
      - GHz
    * - LO level, available in total from both legs
      -
@@ -137,7 +150,7 @@ Operating conditions
      - 50
      -
      - ohm
-   * - IF load across each pair
+   * - IF and CH load across each pair
      -
      - 10 kohm in parallel with 2 pF
      -
@@ -380,6 +393,51 @@ The power-down current row of the table is taken 2 us after EN falls, with CLK a
 LO stopped on EN's fall and IREF excluded. The SoC should stop CLK with EN, because a
 running clock adds the sequencer's switching current, which that row does not include.
 With EN low the IF outputs sit at VDD (1.8 V at tt in the wake record).
+
+Channel filter
+--------------
+
+The CH pairs carry the 2 MHz channel IF through a complex third-order Butterworth
+band-pass with a 1.4 MHz half-bandwidth centred at +2 MHz, where IFI leads IFQ. The
+filter passes the upper sideband of I + jQ and rejects the image band at -2 MHz on top
+of the mixers' own image rejection. The wideband IF pairs keep the 8 MHz test IF and
+can serve an external filter.
+
+.. figure:: plot_chf.png
+
+   The model's filter response at positive and negative IF at the four corners, each
+   with the code that the factory rule gives there. Made by ``make chf-response
+   plot-chf`` from the model (weyquad/model.py), whose parameters are the cell's R and C
+   simulated at each corner.
+
+CHF_TUNE switches a binary bank of MIM units in every integrating capacitor, from 0.787
+to 1.333 of the nominal capacitance in steps of 3.4 to 4.6 %. Higher codes lower the
+centre frequency. The code is a factory trim:
+
+- Measure each die once at 27 C and 1.8 V. Drive the IF pairs in quadrature (or the RF
+  input with the LO for a 2 MHz IF) and, for every code, read the CH response at 1.0 and
+  3.0 MHz IF.
+- Store the code whose two responses are closest to equal, and load it on CHF_TUNE at
+  every wake-up.
+- Hold it over temperature, supply and band. The rows below are judged with the code
+  found at 27 C and 1.8 V on each corner's process, resistors and capacitors, and held
+  at that corner.
+
+CHF_TABLE
+
+The standard asks for 0 dB of adjacent and 30 dB of alternate channel rejection
+(IEEE Std 802.15.4, 2.4 GHz O-QPSK PHY, receiver jamming resistance). The filter gives
+CHF_VS_STANDARD before any digital filtering in the SoC.
+
+The CH outputs swing 1.1 V peak differential at 3 MHz into 10 kohm and 2 pF within
+CHF_SWING of compression at every corner (row chf_output_swing, ``chfswing`` bench).
+Their common mode is about 0.5 VDD. The SoC should take its gain-switch point from the
+lower of the IF-pin and CH-output compression points (``make compression``).
+
+The filter's own noise is larger than planned. Referred to its input pins it is
+CHF_NOISE, and the model puts the receiver's noise figure at the 2 MHz channel IF
+CHF_NF higher with the filter than at the IF pins. The row that holds the filter to
+0.5 dB is open.
 
 Polyphase filter layout
 -----------------------

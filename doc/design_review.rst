@@ -395,8 +395,8 @@ Review of the plan for the gain modes, the channel filter and the drawn switch c
 
 One review, by calculation and with no part in the plan, read the specification and
 the plan with its sections on the gain modes, the IF channel filter and the drawn
-switch core. The channel filter and the drawn switch core are not built yet, so the
-rows N1 to N4 name the runs that will cover them.
+switch core. The channel filter is now built as a schematic, and rows N1 to N4 name
+the runs that cover it. The drawn switch core is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -413,18 +413,21 @@ rows N1 to N4 name the runs that will cover them.
        resistors' temperature coefficient and 8 % steps leave slow_hot and fast_hot
        near 1.7 dB and tt near 2.0 dB, against 1.5 dB.
      - row
-     - A 1.4 MHz half-bandwidth and a 4-bit capacitor bank (CHF_TUNE[3:0], about 4 %
-       steps, at most 2.3 % residual), the code found once at 27 C and held.
-     - Not built. The channel filter's passband row at every corner with the code
-       held (``if_channel_filter`` in ``signoff/pending``).
+     - A 1.4 MHz half-bandwidth and a 4-bit capacitor bank (CHF_TUNE[3:0], 3.4 to
+       4.6 % steps), the code found once at 27 C and 1.8 V and held.
+     - ``chf_passband`` at every corner in the ``chf`` bench, which searches the code
+       at 27 C and 1.8 V with the corner's process, resistors and capacitors and then
+       runs at the corner with it (N1_FIGURE).
    * - N2
      - Light filter input resistors (40 kohm) add about 1.0 dB to the receiver's
        noise figure at tt and 1.2 dB at fast_hot, over the filter's 0.5 dB budget.
      - margin
-     - Input resistors of about 15 kohm a side; the locked rows are then judged with
-       the filter connected.
-     - Not built. The model's noise figure with and without the filter, and the
-       locked gain rows with it connected (``if_channel_filter``).
+     - Input resistors of 15 kohm a side; the locked rows are judged with the filter
+       connected and powered.
+     - Every receiver bench holds the filter. ``chf_noise`` (the model's noise figure
+       with and without the filter) is open: the filter adds N2_FIGURE, because its
+       OTAs and its cross-coupling resistors add to the input resistors' noise. The
+       record is in the failure notes and ``signoff/pending``.
    * - N3
      - A 0.15 mA output OTA clips near -35 dBm in high gain while the IF pins
        compress near -28 dBm, so a switch point taken from the IF pins would leave
@@ -432,15 +435,14 @@ rows N1 to N4 name the runs that will cover them.
      - row, product
      - Output OTAs that swing 1.1 V peak differential at 3 MHz, and the switch point
        taken from the lower of the IF-pin and CH-output compression points.
-     - ``make compression`` at the IF pins now (high-gain compression point -31.4 dBm
-       at slow_cold, switch to low gain above -37 dBm); at the CH outputs once the
-       filter is built (``if_channel_filter``).
+     - ``chf_output_swing`` at every corner (``chfswing`` bench, N3_FIGURE), and
+       ``make compression`` with 2.402 GHz at the CH outputs (N3_SWEEP).
    * - N4
      - With the wanted channel at +2 MHz, channel 26 needs an LO of 1.239 GHz and the
        band's top edge 1.2408 GHz, above the filter row's 1.236 GHz.
      - row
-     - The LO range becomes 1.196 to 1.241 GHz and the filter row also runs at LO
+     - The LO range is 1.196 to 1.241 GHz and the filter row also runs at LO
        1.241 GHz.
-     - Not built. ``filter_iq_error`` at LO 1.241 GHz in the drawn filter's
-       configuration and the filtered chain at 2.480 GHz come with the channel filter
-       (``if_channel_filter``).
+     - ``filter_iq_error`` at LO 1.196, 1.236 and 1.241 GHz in
+       ``signoff/ppf.toml`` (N4_FIGURE), and ``chf_chain_gain`` at 2.402 and 2.480 GHz
+       in the ``chf`` bench (N4_CHAIN).

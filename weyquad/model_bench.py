@@ -144,8 +144,8 @@ def mixer_point(data, frf=FRF, flo=FLO, fif=FIF):
 def mixer(folder, buffer_figures, gate_expected, rf_amplitude, code, frf=FRF, flo=FLO, fif=FIF):
     """Mixer gain at three gate amplitudes about the expected one, the IF response and the held-LO noise.
 
-    The IF amplifiers are loaded by the channel filter at CHF_TUNE code, whose own output noise
-    at the channel IF comes from the same deck.
+    For the IF response and the noise, the IF amplifiers are loaded by the channel filter at
+    CHF_TUNE code, whose own output noise at the channel IF comes from the same deck.
     """
     omega = 2 * math.pi * flo
     source = buffer_figures["source"]
@@ -159,13 +159,16 @@ def mixer(folder, buffer_figures, gate_expected, rf_amplitude, code, frf=FRF, fl
               ("supply", "{vdd}"), ("t_save", MIXER_WINDOW[0] - 1e-9), ("t_stop", MIXER_WINDOW[1])]
     params += [(f"lo_emf{level}", emf) for level, emf in enumerate(emfs, 1)]
     params += [("chf_code", code)]
+    # The conversion transients run without the filter, in a deck of their own.
     run = write_deck(folder, "mixer", params)
     figures = model.read_figures(simulate(run), ["cap_open_re", "cap_open_im", "cap_closed_re", "cap_closed_im"],
                                  "mixer")
+    conversion = write_deck(folder, "conversion", params)
+    simulate(conversion)
 
     points = []
     for level in range(1, len(emfs) + 1):
-        record = run / f"mixer{level}.txt"
+        record = conversion / f"mixer{level}.txt"
         try:
             points.append(mixer_point(read_columns(record, 8, "mixer"), frf, flo, fif))
         except model.ModelError as error:

@@ -1,4 +1,4 @@
-Weyquad model, mixer conversion against gate amplitude, IF amplifier response and mixer noise
+Weyquad model, IF amplifier response and mixer noise, with the channel filter as load
 
 * The bench sets frf, flo, fif, fch (the channel IF), rf_amp (differential EMF at the gm
 * gates), lo_r and lo_c (the buffer's output impedance as a series pair), the three LO EMFs,
@@ -118,16 +118,5 @@ print all > noise_chf.txt
 alter vhold0 dc = 0
 alter vhold180 dc = 0
 
-* CONVERSION AT EACH LO LEVEL
-save v(lo0) v(lo90) v(lo180) v(lo270) v(rfp) v(rfn) v(mixp) v(mixn)
-foreach level 1 2 3
-  let emf = lo_emf{$level}
-  alter @vlo0[sin] = [ 0 $&emf $&flo 0 0 0 ]
-  alter @vlo90[sin] = [ 0 $&emf $&flo 0 0 90 ]
-  alter @vlo180[sin] = [ 0 $&emf $&flo 0 0 180 ]
-  alter @vlo270[sin] = [ 0 $&emf $&flo 0 0 270 ]
-  tran 5p $&t_stop $&t_save 10p
-  wrdata mixer{$level}.txt v(lo0)-v(lo180) v(lo90)-v(lo270) v(rfp)-v(rfn) v(mixp)-v(mixn)
-end
 .endc
 .end

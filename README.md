@@ -5,16 +5,20 @@ for battery-powered IEEE 802.15.4 sensor nodes. It converts the 2.40 to 2.4835 G
 to a low IF (2 MHz channel IF, 8 MHz test IF) with a top-LO sub-harmonic mixer, so its
 LO runs near 1.2 GHz and never sits at the RF frequency. An RC octet-phase polyphase
 filter makes the eight LO phases, and the four switches on each shared node cancel 2LO
-there. A low-gain mode (LG high) takes the standard's -20 dBm input, and a small
-sequencer wakes the receiver from power-down in 1.5 us. So far only the polyphase
-filter is drawn; the other blocks, the coils and the top level with its LEF are not.
+there. A low-gain mode (LG high) takes the standard's -20 dBm input, a complex
+channel filter after the IF amplifiers passes the 2 MHz channel IF at its own CH pins and
+rejects the neighbouring channels and the image band, and a small sequencer wakes the
+receiver from power-down in 1.5 us. So far only the polyphase filter is drawn; the
+other blocks, the coils and the top level with its LEF are not.
 The integrator's view is in `doc/datasheet.rst`.
 
 ```
-              lna (LG: low gain)                    mixer (I)                       ifamp (I)
-RFIN --[Lg, Cp, cascode, Ls, tank, 5:4 T]--+--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFIP, IFIN
-                                           +--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--> IFQP, IFQN
-                                                    mixer (Q)                       ifamp (Q)
+              lna (LG: low gain)                    mixer (I)                       ifamp (I)              chf (complex band-pass)
+RFIN --[Lg, Cp, cascode, Ls, tank, 5:4 T]--+--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--+--> IFIP, IFIN
+                                           |                                                                +--[I]--> CHIP, CHIN
+                                           |                                                                +--[Q]--> CHQP, CHQN
+                                           +--[gm pair > 2x4 switches > PMOS, R CM]--[Cc, Rin, Rf, SETTLE]--+--> IFQP, IFQN
+                                                    mixer (Q)                       ifamp (Q)      CHF_TUNE[3:0] --> chf
 LOP, LON --[ppf: 3-stage octet RC]--PH0..PH7--[8 x lobuf, AC-coupled to VLO]--+-- PH0, PH2, PH4, PH6 --> mixer (I)
                                                                               +-- PH1, PH3, PH5, PH7 --> mixer (Q)
 IREF --[bias]--> VB, VCT, VLO, VCM, IBUF, VBP       CLK, RST_N, EN --[seq]--> bias_en, rf_en, settle, READY
@@ -179,8 +183,9 @@ must then fail:
 |---|---|---|
 | `fault_layout`, `signoff/ppf.toml` | the fourth resistor of every even split output drawn to its quad node instead of VSS | LVS |
 | `fault_circuit` | the IF coupling MIMs drawn a decade short (9.85 um for 98.5 um) | `if_flatness` |
-| `fault_circuit_model_s11`, `fault_circuit_model_gain` | the LNA's Cp drawn 85 um long for 8.5 um (about 1.5 pF for 0.15 pF) | `s11`, and `model_gain` (the model's own gain, at least 30 dB at every corner) |
+| `fault_circuit_model_s11`, `fault_circuit_model_gain` | the LNA's Cp drawn 85 um long for 8.5 um (about 1.5 pF for 0.15 pF) | `s11`, and `model_gain` (the model's own gain, at least 30 dB at every corner, which runs the block simulations without the two rx runs) |
 | `fault_logic` | the sequencer's output flops cleared on the clock edge instead of at once | `sequencer_bench` |
+| `fault_circuit_chf` | the channel filter's cross-coupling polarity reversed throughout, which mirrors the passband to -2 MHz | `chf_image` |
 | `fault_circuit_lg` | the LNA's steering cascode gated from the high-gain gate signal instead of the low-gain one, so it steers in high gain and not in low gain | `low_gain_step` |
 
 ## Gain modes
@@ -318,8 +323,10 @@ coupling through the substrate to RFIN is not in them.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one domain |
 | RFIN | input | RF, single-ended, 50 ohm, 2.40 to 2.4835 GHz, DC-blocked inside |
-| LOP, LON | input | LO, 1.196 to 1.238 GHz, 8 dBm available in total: two antiphase legs of 1.12 V peak EMF, each through 50 ohm; no DC |
+| LOP, LON | input | LO, 1.196 to 1.241 GHz (the 8 MHz test IF at 2.40 GHz up to the 2 MHz channel IF at 2.4835 GHz), 8 dBm available in total: two antiphase legs of 1.12 V peak EMF, each through 50 ohm; no DC |
 | IFIP, IFIN, IFQP, IFQN | output | IF pairs, each loaded by 10 kohm in parallel with 2 pF across the pair; common mode about 0.75 VDD |
+| CHIP, CHIN, CHQP, CHQN | output | channel-filtered I and Q pairs, each loaded by 10 kohm in parallel with 2 pF across the pair; common mode about 0.5 VDD |
+| CHF_TUNE[3:0] | input | channel filter's capacitor code, a factory trim held static (the pins CHF_TUNE0 to CHF_TUNE3, CHF_TUNE0 the LSB) |
 | LG | input | low gain, active high; a static level from the SoC's gain control, which may change it while awake; ignored asleep |
 | IREF | input | 10 uA reference current sourced by the SoC; the pin is opened in sleep |
 | CLK | input | 16 MHz clock, started with EN rising and stopped with EN falling |
@@ -348,10 +355,12 @@ netlist and ties the supply pins to VDD.
 | `lobuf` | linear CMOS inverter with capacitive feedback, current from a starving PMOS on IBUF, AC-coupled to two switch gates biased at VLO |
 | `mixer` | top-LO sub-harmonic mixer, gm pair without tail, two shared source nodes of four switches, 2 um PMOS loads, 3 kohm CM-sense pair, two-path CMFB |
 | `ifamp` | coupling capacitors (19 pF), Rin 29 kohm, Rf 78 kohm around a one-stage fully differential OTA with CMFB; SETTLE shorts Rin and Rf |
+| `chf` | complex third-order Butterworth band-pass, 1.4 MHz half-bandwidth at +2 MHz: a leapfrog of three active-RC integrators a channel, I and Q cross-coupled, 15 kohm input resistors, a 4-bit MIM bank behind PMOS switches in every integrating capacitor, phase-lead resistors against the OTAs' delay, CH outputs at VDD/2 |
+| `chfota` | the filter's OTA: NMOS pair folded onto PMOS cascodes, two stages with Miller compensation, output NMOS partly copying the opposite PMOS, CMFB against VDD/6 through a divider |
 | `bias` | IREF mirrors behind a series switch that opens the pin in sleep, replicas for VB, VCT and VLO, VCM at 0.75 VDD, PMOS units for IBUF and VBP |
 | `rtl/seq.sv` | wake-up sequencer: two-flop synchroniser on EN's rise, then a count; EN or RST_N low clears every flop at once |
 
-The mixer and the IF amplifier each hold zero-volt sources at the points where the
+The mixer, the IF amplifier and the filter's OTA each hold zero-volt sources at the points where the
 loops bench breaks their loops for Tian's method. They carry no signal function.
 
 ## Set-up and tests
@@ -372,11 +381,13 @@ make test     # builds everything, runs the unit tests and signoff run on each c
 `.ci/run` installs the Python packages (the klayout module from PyPI where the tools'
 own Python lacks it) and calls `make test`. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. While a row of a configuration stands in
-`signoff/pending`, its verdict is SIGNOFF OPEN. No row stands there now, and the last CI
-run ended SIGNOFF PASS on both configurations. The list holds two items under keys with
-no colon, which signoff prints and does not check: the hard macro (only the polyphase
-filter is drawn) and the IF channel filter, which is not built. Weyquad is therefore not
-yet a hard macro, whatever the verdict says of the rows that exist.
+`signoff/pending`, its verdict is SIGNOFF OPEN. Two project rows of the channel filter
+stand there, its noise (`chf_noise`) and the model's agreement with its `.ac`
+(`model_chf_agreement`), each with its best figure and its record, so
+`signoff run signoff/weyquad.toml` ends SIGNOFF OPEN and `signoff/ppf.toml` SIGNOFF PASS
+(VERDICT_NOTE). The list also holds one item under a key with no colon, which signoff
+prints and does not check: the hard macro (only the polyphase filter is drawn). Weyquad is
+therefore not yet a hard macro, whatever the verdict says of the rows that exist.
 
 `make layout-png` redraws `doc/ppf_layout.png`. `make crossings`, `make lo-sweep`,
 `make mismatch`, `make compression`, `make wake-lo`, `make gain-irr`, `make lna-curves`, `make pad-s11` and `make
