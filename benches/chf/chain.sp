@@ -20,7 +20,8 @@ Weyquad chain through the channel filter, frf to 2 MHz at the CH outputs
 
 .control
 set num_threads=1
-tran 5p $&t_stop $&t_save 10p
+* 20 ps steps, as in the receiver benches
+tran 5p $&t_stop $&t_save 20p
 wrdata ch.txt v(chip)-v(chin) v(chqp)-v(chqn)
 echo "fif $&fif emf $&rf_emf start $&t_start stop $&t_stop" > ch.meta
 .endc
