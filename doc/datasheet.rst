@@ -423,20 +423,61 @@ centre frequency. The code is a factory trim:
   found at 27 C and 1.8 V on each corner's process, resistors and capacitors, and held
   at that corner.
 
-CHF_TABLE
+.. list-table:: Channel filter at each corner, with the code found at 27 C and 1.8 V and held (``chf`` and ``chfswing`` benches, clean CI run, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Passband, 1.0 to 3.0 MHz
+     - Adjacent, +7 and -3 MHz
+     - Alternate, +12 and -8 MHz
+     - Image, -2 MHz
+   * - tt
+     - 6
+     - 0.90 dB
+     - 33.6 dB
+     - 48.6 dB
+     - 28.2 dB
+   * - slow_cold
+     - 0
+     - 0.79 dB
+     - 32.4 dB
+     - 48.1 dB
+     - 27.6 dB
+   * - slow_hot
+     - 0
+     - 0.85 dB
+     - 34.6 dB
+     - 49.1 dB
+     - 28.9 dB
+   * - fast_hot
+     - 14
+     - 1.18 dB
+     - 33.9 dB
+     - 48.4 dB
+     - 28.5 dB
+   * - Limit
+     -
+     - at most 1.5 dB
+     - at least 30 dB
+     - at least 45 dB
+     - at least 25 dB
+
+Both slow corners need code 0, the bottom of the bank, and fast_hot code 14, so the trim
+range holds the four corners with one code to spare at the top and none at the bottom.
 
 The standard asks for 0 dB of adjacent and 30 dB of alternate channel rejection
 (IEEE Std 802.15.4, 2.4 GHz O-QPSK PHY, receiver jamming resistance). The filter gives
-CHF_VS_STANDARD before any digital filtering in the SoC.
+at least 32.4 dB at the adjacent and 48.1 dB at the alternate channels before any digital filtering in the SoC.
 
 The CH outputs swing 1.1 V peak differential at 3 MHz into 10 kohm and 2 pF within
-CHF_SWING of compression at every corner (row chf_output_swing, ``chfswing`` bench).
+0.37 dB of compression at every corner (row chf_output_swing, ``chfswing`` bench).
 Their common mode is about 0.5 VDD. The SoC should take its gain-switch point from the
 lower of the IF-pin and CH-output compression points (``make compression``).
 
 The filter's own noise is larger than planned. Referred to its input pins it is
-CHF_NOISE, and the model puts the receiver's noise figure at the 2 MHz channel IF
-CHF_NF higher with the filter than at the IF pins. The row that holds the filter to
+152 to 164 nV/sqrt(Hz) at tt (``chfswing`` and ``model`` benches), and the model puts the receiver's noise figure at the 2 MHz channel IF
+3.70 dB at tt and up to 4.52 dB at fast_hot higher with the filter than at the IF pins. The row that holds the filter to
 0.5 dB is open.
 
 Polyphase filter layout

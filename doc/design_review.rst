@@ -417,7 +417,7 @@ the runs that cover it. The drawn switch core is not built yet.
        4.6 % steps), the code found once at 27 C and 1.8 V and held.
      - ``chf_passband`` at every corner in the ``chf`` bench, which searches the code
        at 27 C and 1.8 V with the corner's process, resistors and capacitors and then
-       runs at the corner with it (N1_FIGURE).
+       runs at the corner with it (schematic, clean CI run: at most 1.18 dB, fast_hot with code 14; 0.90 dB at tt).
    * - N2
      - Light filter input resistors (40 kohm) add about 1.0 dB to the receiver's
        noise figure at tt and 1.2 dB at fast_hot, over the filter's 0.5 dB budget.
@@ -425,7 +425,7 @@ the runs that cover it. The drawn switch core is not built yet.
      - Input resistors of 15 kohm a side; the locked rows are judged with the filter
        connected and powered.
      - Every receiver bench holds the filter. ``chf_noise`` (the model's noise figure
-       with and without the filter) is open: the filter adds N2_FIGURE, because its
+       with and without the filter) is open: the filter adds 3.70 dB at tt and up to 4.52 dB at fast_hot (model), because its
        OTAs and its cross-coupling resistors add to the input resistors' noise. The
        record is in the failure notes and ``signoff/pending``.
    * - N3
@@ -435,8 +435,8 @@ the runs that cover it. The drawn switch core is not built yet.
      - row, product
      - Output OTAs that swing 1.1 V peak differential at 3 MHz, and the switch point
        taken from the lower of the IF-pin and CH-output compression points.
-     - ``chf_output_swing`` at every corner (``chfswing`` bench, N3_FIGURE), and
-       ``make compression`` with 2.402 GHz at the CH outputs (N3_SWEEP).
+     - ``chf_output_swing`` at every corner (``chfswing`` bench, at most 0.37 dB of compression at 1.1 V peak differential, slow_hot, schematic), and
+       ``make compression`` with 2.402 GHz at the CH outputs (added to the target, not yet run on the transistor filter; the switch point stands as taken from the IF pins).
    * - N4
      - With the wanted channel at +2 MHz, channel 26 needs an LO of 1.239 GHz and the
        band's top edge 1.2408 GHz, above the filter row's 1.236 GHz.
@@ -444,5 +444,5 @@ the runs that cover it. The drawn switch core is not built yet.
      - The LO range is 1.196 to 1.241 GHz and the filter row also runs at LO
        1.241 GHz.
      - ``filter_iq_error`` at LO 1.196, 1.236 and 1.241 GHz in
-       ``signoff/ppf.toml`` (N4_FIGURE), and ``chf_chain_gain`` at 2.402 and 2.480 GHz
-       in the ``chf`` bench (N4_CHAIN).
+       ``signoff/ppf.toml`` (extracted, met at every corner), and ``chf_chain_gain`` at 2.402 and 2.480 GHz
+       in the ``chf`` bench (39.2 and 39.1 dB at tt, filter extracted).

@@ -208,6 +208,58 @@ which the `gainstep` bench covers. The LO must run at its final level by EN's ri
 
 ![Gain and image rejection against input level](doc/plot_compression.png)
 
+## The channel filter
+
+`cells/chf.spice` is a complex third-order Butterworth band-pass after the two IF
+amplifiers. Its 1.4 MHz half-bandwidth sits at +2 MHz of I + jQ, so the CH pairs pass the
+2 MHz channel IF of the upper sideband and reject the neighbouring channels and the image
+band at -2 MHz. The wideband IF pins keep the 8 MHz test IF.
+
+- The prototype is the doubly terminated LC ladder (g = 1, 2, 1), built as a leapfrog of
+  three active-RC integrators a channel, for its low sensitivity to the component spread.
+  Cross-coupling resistors R_x = 1/(2 pi 2 MHz C) between the I and Q integrators shift
+  each integrator to s - j omega_0.
+- The input resistors are 15 kohm a side for noise. x1 and x2 are scaled down so that they
+  swing under VDD at 1.62 V, and the CH outputs sit at VDD/2 from the cell's own divider.
+- Every integrating capacitor has a CHF_TUNE bank of MIM units (1, 2, 4 and 8) behind PMOS
+  switches on the virtual ground, from 0.787 to 1.333 of nominal. Each capacitor sits behind
+  a small phase-lead resistor against its OTA's delay, which in a scratch `.ac` of the cell
+  held slow_hot's passband to 0.86 dB where it read 3.2 dB without.
+- `cells/chfota.spice` is the OTA of all six integrators: an NMOS pair folded onto PMOS
+  cascodes, two stages with Miller compensation, output NMOS partly copying the opposite
+  PMOS, CMFB against VDD/6 through a divider. It draws 2.38 mW at tt in all.
+
+The `chf` bench (`weyquad/chf.py`, decks in `benches/chf/`) finds each corner's code at
+27 C and 1.8 V with that corner's process, resistors and capacitors (the code whose
+responses at 1.0 and 3.0 MHz are closest to equal), then runs the IF amplifiers and the
+filter in `.ac` at the corner with that code, driven in quadrature from the mixer's output
+impedance. Figures are relative to the +2 MHz gain. From the clean CI run of the channel filter, schematic, the code held from 27 C:
+
+| corner | code | passband, 1.0 to 3.0 MHz | adjacent, worse of +7 and -3 MHz | alternate, worse of +12 and -8 MHz | image, -2 MHz | output swing, compression at 1.1 V | OTA and CMFB phase margin, worst |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.90 dB | 33.6 dB | 48.6 dB | 28.2 dB | -0.17 dB | 58.1 and 59.6 deg |
+| slow_cold | 0 | 0.79 dB | 32.4 dB | 48.1 dB | 27.6 dB | 0.08 dB | 60.9 and 52.6 deg |
+| slow_hot | 0 | 0.85 dB | 34.6 dB | 49.1 dB | 28.9 dB | 0.37 dB | 63.1 and 60.2 deg |
+| fast_hot | 14 | 1.18 dB | 33.9 dB | 48.4 dB | 28.5 dB | -0.03 dB | 56.7 and 67.9 deg |
+| limit | | at most 1.5 dB | at least 30 dB | at least 45 dB | at least 25 dB | at most 1 dB | at least 45 deg |
+
+- Image rejection on the 8 mismatch samples at tt is at least 27.5 dB (tt sample 3).
+- The whole receiver converts 2.402 and 2.480 GHz to 2 MHz at the CH outputs with
+  39.2 and 39.1 dB at tt (`chf_chain_gain`, filter extracted). The model's
+  filtered chain differs by -0.53 and -0.50 dB (`model_filtered_error`).
+- The CH outputs are within 0.14 mV of their final DC 1.5 us after EN at every corner,
+  and within 1.30 mV on the 8 mismatch samples (`wake`).
+- The filter's input load costs the IF pins about 0.3 dB of gain at tt (39.71 to 39.35 dB at
+  2.44 GHz in `rx`), and active power rises from 14.7 to 17.0 mW.
+
+Two project rows stand open in `signoff/pending`. The filter adds 3.70 dB to the
+model's noise figure at the 2 MHz channel IF at tt and up to 4.52 dB
+(fast_hot) against the plan's 0.5 dB (`chf_noise`), because the OTA input
+pairs and the cross-coupling resistors add to the input resistors' noise. The model's
+H(s - j omega_0), written from the cell's R, C and lead resistors with ideal OTAs, differs
+from the filter's `.ac` by up to 2.45 dB (`model_chf_agreement`), because
+the OTAs' own delay is not in it. The failure notes keep the attempts.
+
 ## The drawn filter
 
 ![Layout of the polyphase filter](doc/ppf_layout.png)
@@ -301,6 +353,8 @@ devices changed the mismatch draws (worst of the eight tt samples 34.0 dB before
 | `make wake-trace` | the wake bench at tt with its record kept | 2 figures met; SETTLE from 501 to 751 ns and READY at 1500.5 ns after EN | `doc/wake_trace.rst` |
 | `make compression` | rx at 2.44 GHz in high and low gain, -50 to -10 dBm in 5 dB steps, at tt, slow_cold and fast_hot | input 1 dB compression point in high gain -29.3 dBm at tt, -31.4 dBm at slow_cold and -25.2 dBm at fast_hot; in low gain above -10 dBm at tt and fast_hot and -11.0 dBm at slow_cold. At -20 dBm low gain compresses by at most 0.1 dB and keeps at least 44.4 dB of image rejection. Switch to low gain above -37 dBm, back under -43 dBm | `doc/compression.rst` |
 | `make wake-lo` | the wake bench with the LO started at EN's rise, at tt and on 8 mismatch samples, IF DC at 1.5 us against the mean of the last 0.5 us of a 4 us record | 18 figures met; IF DC error at most 9.44 mV (sample 6) against 10 mV | `doc/wake_lo.rst` |
+| `make image-filtered` | the whole receiver to the CH outputs, a wanted tone at +2 MHz and an image tone at -2.5 MHz IF in one 2 us record, at tt, slow_hot and fast_hot and on 8 mismatch samples at slow_hot | not yet run on the transistor filter; each run is a 3.25 us receiver transient of about 11 CPU minutes. A trial on an ideal-OTA filter read 29.8 dB at tt and is not a result | `doc/image_filtered.rst` |
+| `make compression`, CH outputs | 2.402 GHz to the CH outputs in both modes, beside the IF pins, the switch point from the lower figure | not yet run on the transistor filter (about 3.4 hours with two jobs); the switch point above still comes from the IF pins | `doc/compression.rst` |
 | `make flow` | the sequencer through the stock OpenROAD flow, as the `seq_flow` bench runs it | no routing violation, worst slack 0.202 ns (hold, fast corner) | build/flow |
 
 `make plots` redraws the datasheet's plots in `doc/` from the records that `make
@@ -385,7 +439,7 @@ verdict, and only SIGNOFF PASS is signed off. While a row of a configuration sta
 stand there, its noise (`chf_noise`) and the model's agreement with its `.ac`
 (`model_chf_agreement`), each with its best figure and its record, so
 `signoff run signoff/weyquad.toml` ends SIGNOFF OPEN and `signoff/ppf.toml` SIGNOFF PASS
-(VERDICT_NOTE). The list also holds one item under a key with no colon, which signoff
+(the last clean CI run: 53 of 55 rows met, the two open ones failing as recorded, 6 of 6 planted faults caught). The list also holds one item under a key with no colon, which signoff
 prints and does not check: the hard macro (only the polyphase filter is drawn). Weyquad is
 therefore not yet a hard macro, whatever the verdict says of the rows that exist.
 
@@ -429,9 +483,16 @@ The figures above for all but `rxlg` and `gainstep` were taken before the LNA's
 cascode was split for the low-gain mode; the model bench's own CPU time in the CI run
 below is 177 to 183 s a corner.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 25 minutes 28 seconds of
-wall time on 8 cores on 2026-12-23 with the low-gain mode (18 minutes 1 second before
-it), against the specification's 30 minutes: the unit tests,
+With the channel filter, the whole `.ci/run` on a clean clone with an empty HOME took
+44 minutes 51 seconds of wall time on 8 cores on 2026-12-23 (spec check 1989 s, planted
+faults 687 s), against the specification's 30 minutes, so CI misses its time. The filter
+adds 248 MOSFETs to the 188 of the receiver core and about doubles every receiver
+transient. After that run the receiver transients were given 20 ps steps and KLU, the
+model's conversion transients were moved out of the filter's deck, the model's own gain
+row skips the two rx runs (the planted Cp fault reran the whole model bench) and the
+filter's rows were moved ahead, and a second clean run with these changes was started; its
+time is in the closing record of this change, not here. Before the filter, the run took 25 minutes 28 seconds
+(18 minutes 1 second before the low-gain mode), with the unit tests,
 `signoff run signoff/ppf.toml` (DRC, LVS, extraction, the filter's row and its layout
 fault, under a minute) and `signoff run signoff/weyquad.toml` (spec check 1088 s,
 planted faults 428 s).
