@@ -408,7 +408,9 @@ can serve an external filter.
    The model's filter response at positive and negative IF at the four corners, each
    with the code that the factory rule gives there. Made by ``make chf-response
    plot-chf`` from the model (weyquad/model.py), whose parameters are the cell's R and C
-   simulated at each corner.
+   simulated at each corner. The model picks other codes than the transistor filter does
+   (the table below), because it leaves out the OTAs' delay, so the plot shows the shape
+   and not the die's response (row model_chf_agreement is open).
 
 CHF_TUNE switches a binary bank of MIM units in every integrating capacitor, from 0.787
 to 1.333 of the nominal capacitance in steps of 3.4 to 4.6 %. Higher codes lower the
