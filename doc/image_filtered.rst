@@ -6,7 +6,7 @@ receiver's image rejection at the CH outputs is that of the mixers and the filte
 The image's main part lands at the negative IF, where the filter rejects it, and the mixers'
 I/Q error leaves a mirror at the positive IF, which the filter passes.
 
-We define the figure as follows:
+The figure is defined as follows:
 
 - a wanted tone at +2 MHz IF and an image tone at -2.5 MHz IF (RF at 2 LO - 2.5 MHz), each
   -50 dBm available, in series behind one 50 ohm source, with the wanted channel at 2.44 GHz;
