@@ -532,6 +532,6 @@ Channel filter noise over its budget
 Model of the channel filter against its .ac
   The model's H(s - j w0) differed from the transistor filter's .ac by 3.14 dB at tt.
   The cell places a phase-lead resistor in series with every integrating capacitor
-  against the OTAs' delay, and the model had neither. With the lead resistors read from the cell
+  against the OTAs' delay, and the model had neither. With its phase-lead resistors read from the cell
   the difference is 2.41 dB. The OTAs' delay itself is not in the model yet, so the row
   stays open.

@@ -1,3 +1,5 @@
+import shutil
+import sys
 import pathlib
 
 import pytest
@@ -6,6 +8,16 @@ from weyquad import image_filtered, sweeps
 
 CASES = pathlib.Path(__file__).parent / "cases"
 OUT = CASES / "image_filtered"
+
+
+@pytest.fixture(autouse=True)
+def run_tree(tmp_path, monkeypatch):
+    """The case's run folders with each post.txt as the post.log that signoff leaves."""
+    tree = tmp_path / "image_filtered"
+    shutil.copytree(CASES / "image_filtered", tree)
+    for record in tree.rglob("post.txt"):
+        record.rename(record.with_suffix(".log"))
+    monkeypatch.setattr(sys.modules[__name__], "OUT", tree)
 PLACE = "slow_hot chf_code=9.0 frf=2440000000.0"
 
 

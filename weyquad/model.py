@@ -460,7 +460,7 @@ def chf_response(values, code, frequencies):
         -x2/R23 + (Y3 - j/Rx3 + 1/Rd3) x3                 =  0
 
     with Y_k = s C_k / (1 + s C_k R_lead,k), which is the low-pass prototype at s - j omega_0
-    when the leads are zero and every R_xk C_k is 1/omega_0.
+    when no phase-lead resistor is present and every R_xk C_k is 1/omega_0.
     """
     r = values["r"]
     s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, float))
