@@ -430,7 +430,7 @@ centre frequency. The code is a factory trim:
 
    * - Corner
      - Code
-     - Passband, 1.0 to 3.0 MHz
+     - Passband, largest deviation from the +2 MHz gain, 1.0 to 3.0 MHz
      - Adjacent, +7 and -3 MHz
      - Alternate, +12 and -8 MHz
      - Image, -2 MHz

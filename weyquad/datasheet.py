@@ -15,6 +15,8 @@ RECEIVER_FIGURES = ("chf.chain_gain_db",)
 MODEL_FIGURES = ("chf.model_error_db",)
 LOGIC_BENCHES = {"seq_bench": "RTL simulation (Icarus)", "seq_reset": "RTL simulation (Icarus)", "seq_flow": "OpenROAD flow"}
 CONDITION_NAMES = {"frf": ("", 1e9, "GHz"), "flo": ("LO ", 1e9, "GHz"), "temp": ("", 1, "C"), "vdd": ("", 1, "V")}
+# What a locked row's name leaves out, added after it in the parameter column.
+QUALIFIERS = {"active_power": "DC power from VDD, LO drive not included"}
 COLUMNS = ["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Run", "View"]
 
 
@@ -209,7 +211,8 @@ def lines(config, summaries):
     for summary in summaries:
         row = summary.row
         measured = summary.measured
-        found.append([row.about, row.limit,
+        about = f"{row.about}; {QUALIFIERS[row.name]}" if row.name in QUALIFIERS else row.about
+        found.append([about, row.limit,
                       figure(summary.least) if measured else "",
                       summary.typical,
                       figure(summary.greatest) if measured else "",

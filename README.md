@@ -344,7 +344,7 @@ devices changed the mismatch draws (worst of the eight tt samples 34.0 dB before
 
 | target | what it runs | result | note |
 |---|---|---|---|
-| `make crossings` | the block benches, rx at 2.40 and 2.48 GHz and the filter at seven crossings of the ranges that no locked corner reaches | 105 figures met. The smallest switch-gate LO amplitude is 0.353 V at ff, 1.62 V, 85 C with typical R and C (limit 0.35 V) and the smallest crossing slope 0.709 at ss, 1.62 V, -40 C with low R and C (limit 0.7). Receiver gain at least 34.7 dB and image rejection at least 42.7 dB at every crossing; filter I-to-Q error within -0.82 degrees | `doc/crossings.rst` |
+| `make crossings` | the block benches, rx at 2.40 and 2.48 GHz and the filter at seven crossings of the ranges that no locked corner reaches | 105 figures met. The smallest switch-gate LO amplitude is 0.353 V at ff, 1.62 V, 85 C with typical R and C (limit 0.35 V) and the smallest crossing slope 0.709 at ss, 1.62 V, -40 C with low R and C (limit 0.7). Receiver gain at least 34.7 dB and image rejection at least 42.7 dB at each of the seven crossings run (ff at 1.62 V and 85 C with typical R and C only); filter I-to-Q error within -0.82 degrees | `doc/crossings.rst` |
 | `make lo-sweep` | rx at 2.44 GHz at tt and slow_hot with the LO from 5 to 11 dBm | gain from 38.2 to 40.9 dB at tt and from 36.4 to 38.3 dB at slow_hot, image rejection 48.1 to 48.9 dB and 43.5 to 43.8 dB, every row met. The receiver's own switch-gate amplitude falls under 0.35 V below 6 dBm at tt and below 7 dBm at slow_hot, which no row judges there | `doc/lo_sweep.rst` |
 | `make mismatch` | rx on 50 mismatch samples at tt and at slow_hot, the corner with the least image-rejection margin | image rejection worst 31.91 dB, mean 43.82 dB, standard deviation 6.96 dB at tt, and worst 30.59 dB, mean 39.48 dB, standard deviation 5.00 dB at slow_hot. Gain worst 38.06 and 36.23 dB | `doc/mismatch.rst` |
 | `make gain-irr` | rx at 2.40, 2.42, 2.44, 2.46 and 2.48 GHz at the four locked corners | 40 figures met, gain 35.7 to 42.0 dB, image rejection 43.3 to 58.1 dB | `doc/gain_irr.rst` |
