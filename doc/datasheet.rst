@@ -162,9 +162,10 @@ the macro. The LO sweep below shows the margin for a weaker or stronger LO.
 Electrical characteristics
 --------------------------
 
-The table is generated from the last sign-off run of each configuration (the
-clean-clone CI run of 2026-12-23), so every figure names the configuration and bench
-that produced it. Its view column says what was simulated:
+The table is generated from the sign-off run of each configuration in the clean-clone
+CI run of commit 4dc09d3 on 2026-12-24, with the channel filter connected and powered
+in every receiver bench, so every figure names the configuration and bench that
+produced it. Its view column says what was simulated:
 
 - *filter extracted, other blocks schematic*: a whole-receiver testbench (rx, chain,
   leak, sleep, wake, lolevel) with the polyphase filter extracted from its layout
@@ -186,13 +187,12 @@ nothing. A row shown as not measured has no bench yet.
 
 .. include:: datasheet_rows.rst
 
-The model also gives the noise figure of the whole receiver at 2.44 GHz, 9.8 dB at
-tt and 8.2 to 13.1 dB over the corners (``model`` bench of the same sign-off
-run). It is a Friis estimate whose mixer part comes from ``.noise`` with the switches
+The model also gives the noise figure of the whole receiver at 2.44 GHz at the IF
+pins, 9.9 dB at tt and 8.3 to 13.2 dB over the corners (``model`` bench of the same
+sign-off run). It is a Friis estimate whose mixer part comes from ``.noise`` with the switches
 held in one state, and no row judges it. At the 2 MHz channel IF, where the held
 switches' flicker noise rises to about three times its power at 8 MHz, the same estimate
-reads 10.3 dB at tt and 13.9 dB at fast_hot (``signoff sim signoff/weyquad.toml model``
-at those two corners, filter extracted, not yet run at the other two).
+reads 10.4 dB at tt and 8.8 to 14.0 dB over the corners (same run).
 
 Gain and image rejection across the band
 ----------------------------------------
@@ -288,7 +288,7 @@ are the same in both modes, and the mixers, LO path and IF amplifiers do not cha
      - 57.4 dB
 
 The figures come from ``make compression`` (``doc/compression.rst``), which sweeps the
-input from -50 to -10 dBm in 5 dB steps. In high gain the receiver compresses first in
+input from -50 to -10 dBm in 5 dB steps. It ran before the channel filter was connected. In high gain the receiver compresses first in
 the IF amplifier and then in the mixer loads, and above about -20 dBm its gain
 collapses. In low gain it compresses by at most 0.1 dB at the standard's largest input
 of -20 dBm.
@@ -425,7 +425,7 @@ centre frequency. The code is a factory trim:
   found at 27 C and 1.8 V on each corner's process, resistors and capacitors, and held
   at that corner.
 
-.. list-table:: Channel filter at each corner, with the code found at 27 C and 1.8 V and held (``chf`` and ``chfswing`` benches, clean CI run, schematic)
+.. list-table:: Channel filter at each corner, with the code found at 27 C and 1.8 V and held (``chf`` and ``chfswing`` benches, clean-clone CI run of commit 4dc09d3, schematic)
    :header-rows: 1
 
    * - Corner

@@ -389,6 +389,13 @@ run, and 16 mismatch samples of another seed at tt and slow_hot).
        lagging reads -1); ``tests/test_model_bench.py`` (gate amplitude, gain ratio,
        settling time, agreement); ``tests/test_notes.py`` (each note's opening
        against its generator); ``signoff/pending``.
+   * - D8
+     - Results, model and budget tables and datasheet rows predated the channel
+       filter (power 14.7 for 17.0 mW); the crossing gain floor held only at
+       typical R and C.
+     - record
+     - Regenerated from one CI run; crossing claim narrowed.
+     - ``make datasheet``
 
 Review of the plan for the gain modes, the channel filter and the drawn switch core
 -----------------------------------------------------------------------------------

@@ -26,7 +26,8 @@ IREF --[bias]--> VB, VCT, VLO, VCM, IBUF, VBP       CLK, RST_N, EN --[seq]--> bi
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/weyquad.toml` on 2026-12-23, in CI on a clean clone. The
+Every figure below comes from the `signoff run signoff/weyquad.toml` of the clean-clone CI run of commit 4dc09d3 on 2026-12-24,
+with the channel filter connected and powered in every receiver bench. The
 receiver benches (rx, rxlg, chain, leak, sleep, wake, gainstep) and the LO-level bench simulate the
 polyphase filter from its drawn layout, extracted by Magic with capacitance only, and
 every other block from its schematic, with junction areas and estimated wire and MIM
@@ -40,55 +41,56 @@ fast_hot) and, where the row has them, the three RF frequencies.
 
 | row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
-| conversion gain, 8 MHz test IF | at least 30 dB | 39.7 dB at 2.44 GHz | 35.6 dB, fast_hot 2.40 GHz | `rx` | filter extracted |
-| image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.4 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
-| image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.7 dB, sample 3 | `rx`, tt, 2.44 GHz | filter extracted |
+| conversion gain, 8 MHz test IF | at least 30 dB | 39.3 dB at 2.44 GHz | 35.3 dB, fast_hot 2.40 GHz | `rx` | filter extracted |
+| image rejection | at least 28 dB | 48.3 dB at 2.44 GHz | 43.3 dB, slow_hot 2.48 GHz | `rx` | filter extracted |
+| image rejection, 8 mismatch samples | at least 28 dB (stretch 30 dB) | | 34.5 dB, sample 3 | `rx`, tt, 2.44 GHz | filter extracted |
 | S11, 2.40 to 2.48 GHz | at most -8 dB | -23.8 dB | -16.8 dB, fast_hot | `lna` | schematic |
 | LNA noise figure, 2.40 to 2.48 GHz | at most 4.5 dB | 1.81 dB | 2.38 dB, slow_hot | `lna` | schematic, .noise estimate |
-| active power | at most 20 mW | 14.7 mW | | `chain` | filter extracted |
-| power-down current | at most 2 uA | 0.16 uA | 0.20 uA, fast_hot | `sleep` | filter extracted |
+| active power, DC power from VDD, LO drive not included | at most 20 mW | 17.0 mW | | `chain` | filter extracted |
+| power-down current | at most 2 uA | 0.24 uA | 0.31 uA, slow_hot | `sleep` | filter extracted |
 | bias error 1.5 us after EN | at most 1 % | 0.09 % | 0.39 %, slow_hot | `wake` | filter extracted |
-| IF DC error 1.5 us after EN | at most 10 mV | 0.15 mV | 0.46 mV, slow_hot | `wake` | filter extracted |
-| IF DC error, 8 mismatch samples | at most 10 mV | | 1.64 mV, sample 2 | `wake`, tt | filter extracted |
-| 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.7 dB | 35.6 dB, fast_hot | `chain` | filter extracted |
-| IF amplifier phase margin | at least 45 deg | 81.8 deg | 79.4 deg, slow_cold | `loops` | schematic |
-| worst CMFB phase margin | at least 45 deg | 73.2 deg | 62.8 deg, slow_cold | `loops` | schematic |
-| 2LO leakage at RFIN (stretch) | at most -70 dBm | -139.3 dBm | -135.5 dBm, slow_hot | `leak` | filter extracted, no mismatch, no substrate path |
-| model against transistors, 2.44 GHz | at most 1 dB | 0.28 dB | 0.65 dB, slow_hot | `model` | model against rx, filter extracted |
-| wake-up to 1 dB of final gain (stretch) | at most 2 us | 1.70 us | 1.78 us, slow_hot | `model` | model |
+| IF DC error 1.5 us after EN | at most 10 mV | 0.32 mV | 1.37 mV, slow_hot | `wake` | filter extracted |
+| IF DC error, 8 mismatch samples | at most 10 mV | | 0.97 mV, sample 1 | `wake`, tt | filter extracted |
+| 2.402 GHz to a 2 MHz IF | at least 30 dB | 39.4 dB | 35.3 dB, fast_hot | `chain` | filter extracted |
+| IF amplifier phase margin | at least 45 deg | 85.6 deg | 82.9 deg, slow_cold | `loops` | schematic |
+| worst CMFB phase margin | at least 45 deg | 73.0 deg | 62.6 deg, slow_cold | `loops` | schematic |
+| 2LO leakage at RFIN (stretch) | at most -70 dBm | -139.1 dBm | -135.2 dBm, slow_hot | `leak` | filter extracted, no mismatch, no substrate path |
+| model against transistors, 2.44 GHz | at most 1 dB | 0.29 dB | 0.86 dB, slow_hot | `model` | model against rx, filter extracted |
+| wake-up to 1 dB of final gain (stretch) | at most 2 us | 1.72 us | 1.81 us, slow_hot | `model` | model |
 | sequencer bench failures | 0 | 0 | | `seq_bench` | RTL, Icarus |
 | sequencer outputs unknown after reset | 0 | 0 | | `seq_reset` | RTL, Icarus |
 | sequencer routing violations | 0 | 0 | | `seq_flow` | OpenROAD flow |
 | sequencer worst slack, slow and fast, 5 % derate | at least 0 ns | 0.202 ns (hold, fast) | | `seq_flow` | OpenROAD flow |
 
 The project adds rows for figures of Weyquad architecture (Verification) that the locked
-rows do not reach. The
-filter's own row runs in `signoff run signoff/ppf.toml`, on its extracted netlist alone
-with the eight buffers as load.
+rows do not reach, here from the same clean-clone CI run of commit 4dc09d3. The
+filter's own row runs in that run's `signoff run signoff/ppf.toml`, on its extracted
+netlist alone with the eight buffers as load. The channel filter's rows are in its own
+section below.
 
 | project row | limit | typical | worst, where | bench | view |
 |---|---|---|---|---|---|
-| filter I-to-Q error, loaded by the buffers | within 1.2 deg | +0.34 deg (LO 1.196 GHz) | +0.77 deg, slow_hot 1.236 GHz | `ppf` in `signoff/ppf.toml` | extracted |
-| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 40.9 dB at 2.40 GHz | `rx` | filter extracted |
-| image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 63.2 dB at 2.40 GHz | `rx` | filter extracted |
-| 2LO leakage at RFIN, 8 mismatch samples (stretch) | at most -70 dBm | | -130.1 dBm, sample 8 | `leak`, tt | filter extracted, no substrate path |
+| filter I-to-Q error, loaded by the buffers | within 1.2 deg | +0.34 deg (LO 1.196 GHz) | +0.78 deg, slow_hot 1.241 GHz | `ppf` in `signoff/ppf.toml` | extracted |
+| conversion gain, ff, 1.98 V, -40 C, low R and C | at least 30 dB | | 40.7 dB at 2.40 GHz | `rx` | filter extracted |
+| image rejection, ff, 1.98 V, -40 C, low R and C | at least 28 dB | | 62.8 dB at 2.40 GHz | `rx` | filter extracted |
+| 2LO leakage at RFIN, 8 mismatch samples (stretch) | at most -70 dBm | | -129.8 dBm, sample 8 | `leak`, tt | filter extracted, no substrate path |
 | smallest switch-gate LO amplitude | at least 0.35 V | 0.43 V | 0.38 V, fast_hot | `lolevel` | filter extracted |
 | gate slope at the 45-degree crossings | at least 0.7 of linear | 0.86 | 0.79, slow_cold | `lolevel` | filter extracted |
-| IF flatness, 1 to 10 MHz | at most 0.5 dB | 0.16 dB | 0.25 dB, fast_hot | `ifamp` | schematic |
+| IF flatness, 1 to 10 MHz | at most 0.5 dB | 0.15 dB | 0.23 dB, fast_hot | `ifamp` | schematic |
 | settling time constant with SETTLE closed | at most 100 ns | 41 ns | 53 ns, slow_hot | `mixer` | schematic |
 | smallest gm pair Vds, LO static | at least 0.2 V | 0.45 V | 0.43 V, fast_hot | `mixer` | schematic |
 | mixer PMOS loads, Vds less Vdsat, -50 dBm tone | at least 0.1 V | 0.24 V | 0.14 V, slow_hot | `mixer` | schematic |
-| conversion gain of the model, 2.44 GHz | at least 30 dB | 40.0 dB | 35.9 dB, fast_hot | `model` | model |
-| model against transistors in low gain, 2.44 GHz | at most 1 dB | 0.25 dB | 0.64 dB, slow_hot | `model` | model against rx, filter extracted |
+| conversion gain of the model, 2.44 GHz | at least 30 dB | 39.6 dB | 35.5 dB, fast_hot | `model` | model |
+| model against transistors in low gain, 2.44 GHz | at most 1 dB | 0.24 dB | 0.84 dB, slow_hot | `model` | model against rx, filter extracted |
 | image rejection, 8 mismatch samples at slow_hot | at least 28 dB (stretch 30 dB) | | 32.3 dB, sample 6 | `rx`, slow_hot, 2.44 GHz | filter extracted |
-| low-gain conversion gain, -50 dBm, 2.40 and 2.48 GHz | 12 to 26 dB | 19.5 dB at 2.40 GHz | 15.2 dB, fast_hot 2.40 GHz; 21.8 dB, slow_cold 2.40 GHz | `rxlg` | filter extracted |
-| low-gain compression, -50 less -20 dBm | at most 1 dB | 0.10 dB at 2.40 GHz | 0.15 dB, slow_hot 2.40 GHz | `rxlg` | filter extracted |
-| low-gain image rejection at -20 dBm | at least 28 dB | 48.7 dB at 2.40 GHz | 43.4 dB, slow_hot 2.48 GHz | `rxlg` | filter extracted |
+| low-gain conversion gain, -50 dBm, 2.40 and 2.48 GHz | 12 to 26 dB | 19.2 dB at 2.40 GHz | 15.0 dB, fast_hot 2.40 GHz; 21.4 dB, slow_cold 2.40 GHz | `rxlg` | filter extracted |
+| low-gain compression, -50 less -20 dBm | at most 1 dB | 0.10 dB at 2.40 GHz | 0.14 dB, slow_hot 2.40 GHz | `rxlg` | filter extracted |
+| low-gain image rejection at -20 dBm | at least 28 dB | 48.8 dB at 2.40 GHz | 43.3 dB, slow_hot 2.48 GHz | `rxlg` | filter extracted |
 | low-gain S11, 2.40 to 2.48 GHz | at most -8 dB | -24.0 dB | -15.9 dB, slow_hot | `lna` | schematic |
 | LNA gain step, 2.44 GHz | at least 15 dB | 20.2 dB | 20.0 dB, slow_cold | `lna` | schematic |
-| power-down current with LG high | at most 2 uA | | 0.20 uA, fast_hot | `sleep` | filter extracted |
+| power-down current with LG high | at most 2 uA | | 0.28 uA, fast_hot | `sleep` | filter extracted |
 | IREF pin current 2 us after EN falls | at most 0.1 uA | | 42 pA, fast_hot | `sleep` | filter extracted |
-| IF DC error 1 us after an LG change | at most 10 mV | 0 mV as printed (1 uV steps) | 0 mV at every corner; 0.002 mV, tt sample 4 | `gainstep` | filter extracted |
+| IF DC error 1 us after an LG change | at most 10 mV | 0 mV as printed (1 uV steps) | 0 mV at every corner; 0.002 mV, tt samples 3 and 6 | `gainstep` | filter extracted |
 | bias error 1 us after an LG change | at most 1 % | 0.004 % | 0.64 %, slow_cold (the LNA's supply after LG falls) | `gainstep` | filter extracted |
 
 signoff prints these rows as met "on the schematic" whenever any cell of the bench is
@@ -99,21 +101,21 @@ the extracted one. The low-gain LNA's own noise figure is printed by the `lna` b
 (11.1 dB at tt, 12.8 dB at slow_hot) and judged by no row.
 
 Against the gain and power budgets of Weyquad architecture (Budgets) at typical, from the
-same run:
+clean-clone CI run of commit 4dc09d3 (`signoff run signoff/weyquad.toml`):
 
 | figure | budget | measured | bench | view |
 |---|---|---|---|---|
 | LNA, RFIN to the transformer secondary, 2.44 GHz | 18 dB | 18.4 dB | `lna` | schematic |
 | mixer, secondary to its output loaded by the IF amplifier | 14 dB | 15.0 dB | `mixer` | schematic |
-| IF amplifier, into 10 kohm and 2 pF, 8 MHz | 6 dB | 6.5 dB | `ifamp` | schematic |
-| whole receiver, 2.44 GHz to 8 MHz | 38 dB | 39.7 dB | `rx` | filter extracted |
-| image rejection at 2.44 GHz | 29 dB with the whole I/Q budget used | 48.3 dB without mismatch, 31.9 dB worst of 50 mismatch samples | `rx`, `make mismatch` | filter extracted |
-| active power | 16 mW | 14.7 mW | `chain` | filter extracted |
+| IF amplifier, into 10 kohm and 2 pF and the channel filter's input, 8 MHz | 6 dB | 6.2 dB | `ifamp` | schematic |
+| whole receiver, 2.44 GHz to 8 MHz | 38 dB | 39.3 dB | `rx` | filter extracted |
+| image rejection at 2.44 GHz | 29 dB with the whole I/Q budget used | 48.3 dB without mismatch, 34.5 dB worst of the 8 mismatch samples | `rx` | filter extracted |
+| active power, DC power from VDD, LO drive not included | 16 mW | 17.0 mW, above the 16 mW budget; 2.38 mW of it is the channel filter's (`chf_power`) | `chain`, `chf` | filter extracted |
 
 The drawn filter costs image rejection. The last `signoff run` on the filter's schematic,
 before it was drawn, read 61.2 dB at tt and 36.4 dB on the worst of the eight mismatch
-samples, against 48.3 dB and 34.7 dB now, because the filter's I-to-Q error grew from
-0.10 to 0.34 degrees at tt and to 0.77 degrees at slow_hot (the filter bench's figure, now
+samples, against 48.3 dB and 34.5 dB now, because the filter's I-to-Q error grew from
+0.10 to 0.34 degrees at tt and to 0.77 degrees at slow_hot, LO 1.236 GHz (the filter bench's figure, now
 with the model's sign, so a lagging Q group reads positive).
 
 ## The model
@@ -145,13 +147,15 @@ amplifier and the IF figure starts at that node (L1 in `doc/design_review.rst`).
 
 | corner | model gain | rx gain | cg_error_db | low gain, model | low gain, rx | low_gain_error_db | model image rejection | noise figure estimate, 8 MHz | at 2 MHz | wake_1db_us | CPU time |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 39.99 dB | 39.71 dB | 0.28 dB | 19.81 dB | 19.56 dB | 0.25 dB | 49.4 dB | 9.9 dB | 10.4 dB | 1.70 us | 178 s |
-| slow_cold | 41.87 dB | 41.38 dB | 0.49 dB | 21.83 dB | 21.35 dB | 0.48 dB | 44.7 dB | 8.3 dB | 8.8 dB | 1.70 us | 183 s |
-| slow_hot | 38.47 dB | 37.82 dB | 0.65 dB | 18.37 dB | 17.73 dB | 0.64 dB | 43.7 dB | 12.4 dB | 12.8 dB | 1.78 us | 177 s |
-| fast_hot | 35.90 dB | 35.81 dB | 0.09 dB | 15.56 dB | 15.49 dB | 0.08 dB | 55.9 dB | 13.2 dB | 14.0 dB | 1.60 us | 180 s |
+| tt | 39.64 dB | 39.35 dB | 0.29 dB | 19.46 dB | 19.22 dB | 0.24 dB | 49.4 dB | 9.9 dB | 10.4 dB | 1.72 us | 309 s |
+| slow_cold | 41.57 dB | 40.88 dB | 0.69 dB | 21.52 dB | 20.86 dB | 0.67 dB | 44.7 dB | 8.3 dB | 8.8 dB | 1.72 us | 320 s |
+| slow_hot | 38.13 dB | 37.27 dB | 0.86 dB | 18.03 dB | 17.19 dB | 0.84 dB | 43.7 dB | 12.4 dB | 12.8 dB | 1.81 us | 329 s |
+| fast_hot | 35.50 dB | 35.50 dB | 0.00 dB | 15.16 dB | 15.20 dB | 0.04 dB | 55.9 dB | 13.2 dB | 14.0 dB | 1.63 us | 321 s |
 
-All from the `model` bench of the same `signoff run signoff/weyquad.toml`, filter
-extracted and the other blocks schematic. The low-gain figures take the LNA's gain from
+All from the `model` bench of the clean-clone CI run of commit 4dc09d3 (`signoff run
+signoff/weyquad.toml`), filter extracted, the other blocks schematic and the channel
+filter connected. The noise figures are at the IF pins; the filter's own part is in its
+section below. The low-gain figures take the LNA's gain from
 the same `.ac` deck with LG high and share the mixer and IF figures, and are checked
 against a second rx run in low gain. CPU time is what the bench prints for its own
 ngspice runs, both rx runs included. The model's switch-gate amplitude, the
@@ -233,7 +237,7 @@ The `chf` bench (`weyquad/chf.py`, decks in `benches/chf/`) finds each corner's 
 27 C and 1.8 V with that corner's process, resistors and capacitors (the code whose
 responses at 1.0 and 3.0 MHz are closest to equal), then runs the IF amplifiers and the
 filter in `.ac` at the corner with that code, driven in quadrature from the mixer's output
-impedance. Figures are relative to the +2 MHz gain. From the clean CI run of the channel filter, schematic, the code held from 27 C:
+impedance. Figures are relative to the +2 MHz gain. From the clean-clone CI run of commit 4dc09d3, schematic, the code held from 27 C:
 
 | corner | code | passband, 1.0 to 3.0 MHz | adjacent, worse of +7 and -3 MHz | alternate, worse of +12 and -8 MHz | image, -2 MHz | output swing, compression at 1.1 V | OTA and CMFB phase margin, worst |
 |---|---|---|---|---|---|---|---|
@@ -249,8 +253,8 @@ impedance. Figures are relative to the +2 MHz gain. From the clean CI run of the
   filtered chain differs by -0.53 and -0.50 dB (`model_filtered_error`).
 - The CH outputs are within 0.14 mV of their final DC 1.5 us after EN at every corner,
   and within 1.30 mV on the 8 mismatch samples (`wake`).
-- The filter's input load costs the IF pins about 0.3 dB of gain at tt (39.71 to 39.35 dB at
-  2.44 GHz in `rx`), and active power rises from 14.7 to 17.0 mW.
+- The filter's input load costs the IF pins about 0.3 dB of gain at tt (39.71 dB at
+  2.44 GHz in `rx` in the last run before it was connected, 39.35 dB with it).
 
 Two project rows stand open in `signoff/pending`. The filter adds 3.70 dB to the
 model's noise figure at the 2 MHz channel IF at tt and up to 4.52 dB
@@ -334,13 +338,15 @@ to take that back at the switch gates. The design failure notes keep the steps.
 
 These make targets run sweeps that CI does not, each with the filter extracted where the
 bench holds it, and write their results with the exact commands into a note in `doc/`.
-Every run below was made with the buffer feedback MIM at 2.95 um. `make compression` and
+Every run below was made with the buffer feedback MIM at 2.95 um and before the channel
+filter was connected, so none holds the filter's load on the IF pins (about 0.3 dB of
+gain at tt, The channel filter above). `make compression` and
 `make wake-lo` ran on the receiver with the low-gain LNA. The other notes were made
 before the LNA's cascode was split for the low-gain mode and before the IREF pin got its
-series switch, and were not run again. In the CI run above the split cascode moved the
+series switch, and were not run again. The split cascode moved the
 high-gain LNA gain by -0.1 dB and S11 at tt from -24.4 to -23.8 dB, and the added
-devices changed the mismatch draws (worst of the eight tt samples 34.0 dB before,
-34.7 dB now), so their figures may differ by that much.
+devices changed the mismatch draws (worst of the eight tt samples 34.0 dB before
+the split, 34.7 dB after it and before the filter), so their figures may differ by that much.
 
 | target | what it runs | result | note |
 |---|---|---|---|
@@ -439,7 +445,7 @@ verdict, and only SIGNOFF PASS is signed off. While a row of a configuration sta
 stand there, its noise (`chf_noise`) and the model's agreement with its `.ac`
 (`model_chf_agreement`), each with its best figure and its record, so
 `signoff run signoff/weyquad.toml` ends SIGNOFF OPEN and `signoff/ppf.toml` SIGNOFF PASS
-(the last clean CI run: 53 of 55 rows met, the two open ones failing as recorded, 6 of 6 planted faults caught). The list also holds one item under a key with no colon, which signoff
+(the clean-clone CI run of commit 4dc09d3: 53 of 55 rows met, the two open ones failing as recorded, 6 of 6 planted faults caught). The list also holds one item under a key with no colon, which signoff
 prints and does not check: the hard macro (only the polyphase filter is drawn). Weyquad is
 therefore not yet a hard macro, whatever the verdict says of the rows that exist.
 
