@@ -122,10 +122,8 @@ def test_figures_keep_three_digits():
 
 
 def test_active_power_says_what_it_holds(config, summaries):
-    found = {line[0].split(";")[0]: line[0] for line in datasheet.lines(config, list(summaries.values()))}
-    power = [about for about in found.values() if about.startswith("Active power")]
-    assert power == ["Active power; DC power from VDD, LO drive not included"]
-    assert sum("LO drive not included" in about for about in found.values()) == 1
+    abouts = [line[0] for line in datasheet.lines(config, list(summaries.values()))]
+    assert [about for about in abouts if "LO drive" in about] == ["Active power; DC power from VDD, LO drive not included"]
 
 
 def test_generated_file_says_so_and_holds_every_row(config):

@@ -254,7 +254,7 @@ impedance. Figures are relative to the +2 MHz gain. From the clean-clone CI run 
 - The CH outputs are within 0.14 mV of their final DC 1.5 us after EN at every corner,
   and within 1.30 mV on the 8 mismatch samples (`wake`).
 - The filter's input load costs the IF pins about 0.3 dB of gain at tt (39.71 dB at
-  2.44 GHz in `rx` in the last run before it was connected, 39.35 dB with it).
+  2.44 GHz in `rx` in the last CI run before it was connected, 39.35 dB with it).
 
 Two project rows stand open in `signoff/pending`. The filter adds 3.70 dB to the
 model's noise figure at the 2 MHz channel IF at tt and up to 4.52 dB
@@ -340,7 +340,7 @@ These make targets run sweeps that CI does not, each with the filter extracted w
 bench holds it, and write their results with the exact commands into a note in `doc/`.
 Every run below was made with the buffer feedback MIM at 2.95 um and before the channel
 filter was connected, so none holds the filter's load on the IF pins (about 0.3 dB of
-gain at tt, The channel filter above). `make compression` and
+gain at tt, as The channel filter above says). `make compression` and
 `make wake-lo` ran on the receiver with the low-gain LNA. The other notes were made
 before the LNA's cascode was split for the low-gain mode and before the IREF pin got its
 series switch, and were not run again. The split cascode moved the
