@@ -339,8 +339,8 @@ to take that back at the switch gates. The design failure notes keep the steps.
 These make targets run sweeps that CI does not, each with the filter extracted where the
 bench holds it, and write their results with the exact commands into a note in `doc/`.
 Every run below was made with the buffer feedback MIM at 2.95 um and before the channel
-filter was connected, so none holds the filter's load on the IF pins (about 0.3 dB of
-gain at tt, as The channel filter above says). `make compression` and
+filter was connected, so none holds the filter's load on the IF pins (its gain cost is
+in The channel filter, above). `make compression` and
 `make wake-lo` ran on the receiver with the low-gain LNA. The other notes were made
 before the LNA's cascode was split for the low-gain mode and before the IREF pin got its
 series switch, and were not run again. The split cascode moved the
